@@ -1,0 +1,67 @@
+# ============================================================================
+# Makefile   Build, simulate and test the pectherm channel
+# ============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+CONFIG  := signoff/pectherm.toml
+CORNER  ?= tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup transfer bench test pytest signoff fit plots lock clean
+
+all: transfer
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+# Main job: the untrimmed transfer curve at the typical corner
+transfer: setup
+	signoff sim $(CONFIG) transfer --corner $(CORNER)
+
+# Any other bench: make bench BENCH=step CORNER=slow_cold
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Line leg counts from the core and converter at the typical corner
+fit: setup
+	signoff sim $(CONFIG) fit_table --corner tt
+	$(PYTHON) -m pectherm.fit cells/line_fit_table.csv --out cells/line_params.spice \
+	    --wrdata build/signoff/pectherm.sim.fit_table/spec/fit_table/tt/fit_table.dat
+
+plots: setup
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) transfer --corner $$corner && \
+	    signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m pectherm.plots
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

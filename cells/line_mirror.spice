@@ -1,0 +1,114 @@
+* ============================================================================
+* line_mirror.spice   Shared references and the cold and hot lines
+* ============================================================================
+* Junction areas are left at as=0, so the kit model computes them from w and ng.
+* A leg of N units is one device of N fingers (w = N times the unit width,
+* ng = N). Copies made with m= share one mismatch draw of a single unit, while
+* fingers give the mismatch of the whole gate area.
+*
+* Unit devices (width per finger, length):
+*   main NMOS   0.9u 44u   U_P = I_P/16, 40 um2 for the segment step
+*   main PMOS   1.4u 25u   U_V = I_V/32, 35 um2
+*   fine NMOS   1u   20u   u_V = I_V/512
+*   fine PMOS   1u   20u   u_P = I_P/256
+* Every cascode has as many fingers as its leg, so reference and legs run at
+* one current density and one drain voltage.
+
+.subckt line_mirror VDD VSS EN ENB IP_LIN IV_LIN COLD HOT CASC_P FINE_P FINE_PC FINE_V FINE_VC
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+
+XMENP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMENN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* wire load, ENB runs to every clamp in the block
+CWENB ENB VSS 20f
+
+* wire loads, the lines run to the multiplexer
+* They also hold the lines while the select is still undecided at low supply,
+* where both high-impedance lines otherwise stall the power-up transient.
+CWCOLD COLD VSS 20f
+CWHOT  HOT  VSS 20f
+
+* power-down clamps
+XMOFF1 IP_LIN  ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOFF2 CASC_N  ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOFF3 FINE_V  ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOFF4 FINE_VC ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOFF5 bias_ng ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOFF6 IV_LIN  EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMOFF7 CASC_P  EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMOFF8 FINE_P  EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMOFF9 FINE_PC EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+
+* Both bias diodes run on I_V copies, which hold the main drain voltages
+* nearly flat over temperature. The copies have no cascodes, so the biases
+* cannot latch off.
+XMBN1 CASC_N  IV_LIN  VDD VDD sg13_hv_pmos w=2.8u l=25u ng=2
+XMBN2 CASC_N  CASC_N  VSS VSS sg13_hv_nmos w=0.5u l=40u
+XMBP1 bias_ng IV_LIN  VDD VDD sg13_hv_pmos w=1.4u l=25u
+XMBP2 bias_ng bias_ng VSS VSS sg13_hv_nmos w=0.9u l=44u
+XMBP3 CASC_P  bias_ng VSS VSS sg13_hv_nmos w=1.8u l=44u ng=2
+XMBP4 CASC_P  CASC_P  VDD VDD sg13_hv_pmos w=0.7u l=32u
+
+* ----------------------------------------------------------------------------
+* Main references
+* ----------------------------------------------------------------------------
+
+* I_P reference, 16 units
+XMRN1 nref   IP_LIN VSS    VSS sg13_hv_nmos w=14.4u l=44u ng=16
+XMRN2 IP_LIN CASC_N nref   VSS sg13_hv_nmos w=32u l=4u ng=16
+
+* I_V reference, 32 units
+XMRP1 pref   IV_LIN VDD    VDD sg13_hv_pmos w=44.8u l=25u ng=32
+XMRP2 IV_LIN CASC_P pref   VDD sg13_hv_pmos w=64u l=4u ng=32
+
+* ----------------------------------------------------------------------------
+* Fine references
+* ----------------------------------------------------------------------------
+
+* u_P, 4 U_P into a stacked PMOS diode of 64 units
+XMFP1 nfp     IP_LIN  VSS  VSS sg13_hv_nmos w=3.6u l=44u ng=4
+XMFP2 FINE_PC CASC_N  nfp  VSS sg13_hv_nmos w=8u l=4u ng=4
+XMFP3 FINE_P  FINE_P  VDD    VDD sg13_hv_pmos w=64u l=20u ng=64
+XMFP4 FINE_PC FINE_PC FINE_P VDD sg13_hv_pmos w=64u l=4u ng=64
+
+* u_V, 4 U_V into a stacked NMOS diode of 64 units
+XMFV1 pfv     IV_LIN  VDD  VDD sg13_hv_pmos w=5.6u l=25u ng=4
+XMFV2 FINE_VC CASC_P  pfv  VDD sg13_hv_pmos w=8u l=4u ng=4
+XMFV3 FINE_V  FINE_V  VSS    VSS sg13_hv_nmos w=64u l=20u ng=64
+XMFV4 FINE_VC FINE_VC FINE_V VSS sg13_hv_nmos w=64u l=4u ng=64
+
+* ----------------------------------------------------------------------------
+* Cold line
+* ----------------------------------------------------------------------------
+
+XMCN1 ncn  IP_LIN  VSS  VSS sg13_hv_nmos w={0.9e-6*lin_beta_main} l=44u ng={lin_beta_main}
+XMCN2 COLD CASC_N  ncn  VSS sg13_hv_nmos w={2e-6*lin_beta_main} l=4u ng={lin_beta_main}
+XMCP1 pcp  IV_LIN  VDD  VDD sg13_hv_pmos w={1.4e-6*lin_a_main} l=25u ng={lin_a_main}
+XMCP2 COLD CASC_P  pcp  VDD sg13_hv_pmos w={2e-6*lin_a_main} l=4u ng={lin_a_main}
+XMCF1 pcf  FINE_P  VDD  VDD sg13_hv_pmos w={1e-6*lin_cold_fp} l=20u ng={lin_cold_fp}
+XMCF2 COLD FINE_PC pcf  VDD sg13_hv_pmos w={1e-6*lin_cold_fp} l=4u ng={lin_cold_fp}
+XMCF3 ncf  FINE_V  VSS  VSS sg13_hv_nmos w={1e-6*lin_cold_fv} l=20u ng={lin_cold_fv}
+XMCF4 COLD FINE_VC ncf  VSS sg13_hv_nmos w={1e-6*lin_cold_fv} l=4u ng={lin_cold_fv}
+
+* ----------------------------------------------------------------------------
+* Hot line
+* ----------------------------------------------------------------------------
+
+XMHN1 nhn  IP_LIN  VSS  VSS sg13_hv_nmos w={0.9e-6*lin_beta_main} l=44u ng={lin_beta_main}
+XMHN2 HOT  CASC_N  nhn  VSS sg13_hv_nmos w={2e-6*lin_beta_main} l=4u ng={lin_beta_main}
+XMHP1 php  IV_LIN  VDD  VDD sg13_hv_pmos w={1.4e-6*lin_a_main} l=25u ng={lin_a_main}
+XMHP2 HOT  CASC_P  php  VDD sg13_hv_pmos w={2e-6*lin_a_main} l=4u ng={lin_a_main}
+XMHF1 phf  FINE_P  VDD  VDD sg13_hv_pmos w={1e-6*lin_hot_fp} l=20u ng={lin_hot_fp}
+XMHF2 HOT  FINE_PC phf  VDD sg13_hv_pmos w={1e-6*lin_hot_fp} l=4u ng={lin_hot_fp}
+XMHF3 nhf  FINE_V  VSS  VSS sg13_hv_nmos w={1e-6*lin_hot_fv} l=20u ng={lin_hot_fv}
+XMHF4 HOT  FINE_VC nhf  VSS sg13_hv_nmos w={1e-6*lin_hot_fv} l=4u ng={lin_hot_fv}
+
+.ends line_mirror

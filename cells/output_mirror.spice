@@ -1,0 +1,276 @@
+* ============================================================================
+* output_mirror.spice   Gain-2 output mirror with gain and offset trim
+* ============================================================================
+* MOS junction areas are left at as=0 so that the kit computes them itself.
+
+.subckt output_mirror VDD VSS EN ISEL IP_OFFS IV_OFFS
++ GAIN7 GAIN6 GAIN5 GAIN4 GAIN3 GAIN2 GAIN1 GAIN0
++ OFFS7 OFFS6 OFFS5 OFFS4 OFFS3 OFFS2 OFFS1 OFFS0 OUT
+
+* Offset unit mix
+* mix_p sets the I_P share of the offset unit against the whole I_V share.
+* units_v follows it, so that one unit of the summing diode stays 10 nA.
+.param mix_p   = 20
+.param units_p = 15
+.param units_v = {floor(100 + 50*mix_p/units_p + 0.5)}
+
+* ----------------------------------------------------------------------------
+* Code inverters
+* ----------------------------------------------------------------------------
+XIEN_P  ENB   EN    VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIEN_N  ENB   EN    VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG7_P  GB7   GAIN7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG7_N  GB7   GAIN7 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG6_P  GB6   GAIN6 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG6_N  GB6   GAIN6 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG5_P  GB5   GAIN5 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG5_N  GB5   GAIN5 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG4_P  GB4   GAIN4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG4_N  GB4   GAIN4 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG3_P  GB3   GAIN3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG3_N  GB3   GAIN3 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG2_P  GB2   GAIN2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG2_N  GB2   GAIN2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG1_P  GB1   GAIN1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG1_N  GB1   GAIN1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIG0_P  GB0   GAIN0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIG0_N  GB0   GAIN0 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO7_P  OB7   OFFS7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO7_N  OB7   OFFS7 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO6_P  OB6   OFFS6 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO6_N  OB6   OFFS6 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO5_P  OB5   OFFS5 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO5_N  OB5   OFFS5 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO4_P  OB4   OFFS4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO4_N  OB4   OFFS4 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO3_P  OB3   OFFS3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO3_N  OB3   OFFS3 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO2_P  OB2   OFFS2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO2_N  OB2   OFFS2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO1_P  OB1   OFFS1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO1_N  OB1   OFFS1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XIO0_P  OB0   OFFS0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XIO0_N  OB0   OFFS0 VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XOFF_IN   ISEL    EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XOFF_VCP  VCP     EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XOFF_IV   IV_OFFS EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XOFF_PV1  VP1     EN  VDD VDD sg13_hv_pmos w=1u l=0.5u
+XOFF_IP   IP_OFFS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOFF_NP1  NP1     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOFF_NS2  NS2     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOFF_NS1  NS1     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOFF_OUT  OUT     ENB VSS VSS sg13_hv_nmos w=2u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Main mirror
+* ----------------------------------------------------------------------------
+* Every main device is the unit W/L = 2u/16u or a scaled copy of it, and every
+* unit is its own instance because the kit draws width mismatch per instance.
+* Input 4 units, fixed leg 7 units and GAIN7 leg 1 unit give exactly 2 at
+* code 128. One LSB is 1/128 unit, so a gain step is 2^-10.
+
+* input diode, low-voltage cascode
+XMI1  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMI2  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMI3  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMI4  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMIC  ISEL VCP AI  VDD sg13_hv_pmos w=2u l=4u m=4
+
+* cascode gate bias
+* VCP follows ISEL down by one NMOS VGS, so the cascodes track the input
+* device over 1.5 to 12 uA. The 1 uA sink also sets how fast VCP slews at
+* enable.
+XMFOL VDD ISEL VCP VSS sg13_hv_nmos w=8u l=2u
+XMFB  FB  NP1  VSS VSS sg13_hv_nmos w=1u l=4u m=30
+XMFBC VCP IP_OFFS FB  VSS sg13_hv_nmos w=1u l=4u m=30
+
+* fixed output leg
+XMF1  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF2  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF3  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF4  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF5  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF6  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMF7  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
+XMFC  OUT VCP  AF  VDD sg13_hv_pmos w=2u l=4u m=7
+
+* gain legs
+* Legs down to GAIN4 keep the unit width and scale the length. The narrower
+* legs are made longer than the plain W/L ratio to offset their narrow-width
+* threshold shift at 27 C, and their cascodes keep the density.
+XMG7  A7  ISEL VDD VDD sg13_hv_pmos w=2u   l=16u
+XMG7C OUT C7   A7  VDD sg13_hv_pmos w=2u   l=4u
+XMG6  A6  ISEL VDD VDD sg13_hv_pmos w=2u   l=31.8u
+XMG6C OUT C6   A6  VDD sg13_hv_pmos w=2u   l=8u
+XMG5  A5  ISEL VDD VDD sg13_hv_pmos w=2u   l=63.4u
+XMG5C OUT C5   A5  VDD sg13_hv_pmos w=2u   l=16u
+XMG4  A4  ISEL VDD VDD sg13_hv_pmos w=2u   l=126.6u
+XMG4C OUT C4   A4  VDD sg13_hv_pmos w=2u   l=32u
+XMG3  A3  ISEL VDD VDD sg13_hv_pmos w=1u   l=131.5u
+XMG3C OUT C3   A3  VDD sg13_hv_pmos w=1u   l=32u
+XMG2  A2  ISEL VDD VDD sg13_hv_pmos w=0.5u l=141.3u
+XMG2C OUT C2   A2  VDD sg13_hv_pmos w=0.5u l=32u
+XMG1  A1  ISEL VDD VDD sg13_hv_pmos w=0.3u l=185.6u
+XMG1C OUT C1   A1  VDD sg13_hv_pmos w=0.3u l=45u
+XMG0  A0  ISEL VDD VDD sg13_hv_pmos w=0.3u l=371u
+XMG0C OUT C0   A0  VDD sg13_hv_pmos w=0.3u l=90u
+
+* A leg is cut at its cascode gate, so its main device drops into the linear
+* region and the cascodes of the other legs keep their bias.
+XSG7N VCP GAIN7 C7 VSS sg13_hv_nmos w=1u l=0.5u
+XSG7P VCP GB7   C7 VDD sg13_hv_pmos w=1u l=0.5u
+XSG7U C7  GAIN7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG6N VCP GAIN6 C6 VSS sg13_hv_nmos w=1u l=0.5u
+XSG6P VCP GB6   C6 VDD sg13_hv_pmos w=1u l=0.5u
+XSG6U C6  GAIN6 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG5N VCP GAIN5 C5 VSS sg13_hv_nmos w=1u l=0.5u
+XSG5P VCP GB5   C5 VDD sg13_hv_pmos w=1u l=0.5u
+XSG5U C5  GAIN5 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG4N VCP GAIN4 C4 VSS sg13_hv_nmos w=1u l=0.5u
+XSG4P VCP GB4   C4 VDD sg13_hv_pmos w=1u l=0.5u
+XSG4U C4  GAIN4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG3N VCP GAIN3 C3 VSS sg13_hv_nmos w=1u l=0.5u
+XSG3P VCP GB3   C3 VDD sg13_hv_pmos w=1u l=0.5u
+XSG3U C3  GAIN3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG2N VCP GAIN2 C2 VSS sg13_hv_nmos w=1u l=0.5u
+XSG2P VCP GB2   C2 VDD sg13_hv_pmos w=1u l=0.5u
+XSG2U C2  GAIN2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG1N VCP GAIN1 C1 VSS sg13_hv_nmos w=1u l=0.5u
+XSG1P VCP GB1   C1 VDD sg13_hv_pmos w=1u l=0.5u
+XSG1U C1  GAIN1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG0N VCP GAIN0 C0 VSS sg13_hv_nmos w=1u l=0.5u
+XSG0P VCP GB0   C0 VDD sg13_hv_pmos w=1u l=0.5u
+XSG0U C0  GAIN0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* A cut leg's source node is parked at VDD. Left on the long main device
+* alone it has almost no conductance, and ISEL steps pump it far outside
+* the rails until the transient fails.
+XSG7A A7  GAIN7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG6A A6  GAIN6 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG5A A5  GAIN5 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG4A A4  GAIN4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG3A A3  GAIN3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG2A A2  GAIN2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG1A A1  GAIN1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSG0A A0  GAIN0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Offset unit
+* ----------------------------------------------------------------------------
+* I_P reference, stacked NMOS diode
+XNP1  NP1 NP1 VSS VSS sg13_hv_nmos w=1u l=4u m={units_p}
+XNP2  IP_OFFS IP_OFFS NP1 VSS sg13_hv_nmos w=1u l=4u m={units_p}
+
+* I_P share sunk from the summing diode
+XNM1  NM  NP1 VSS VSS sg13_hv_nmos w=1u l=4u m={mix_p}
+XNM2  IV_OFFS IP_OFFS NM  VSS sg13_hv_nmos w=1u l=4u m={mix_p}
+
+* summing diode, I_V_OFFS plus the I_P share, 10 nA per unit
+XPV1  VP1 VP1 VDD VDD sg13_hv_pmos w=1u l=4u m={units_v}
+XPV2  IV_OFFS IV_OFFS VP1 VDD sg13_hv_pmos w=1u l=4u m={units_v}
+
+* copy of 16 units into the NMOS reference of the sinking legs
+XPC1  PC  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=16
+XPC2  NS2 IV_OFFS PC  VDD sg13_hv_pmos w=1u l=4u m=16
+XNS1  NS1 NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=16
+XNS2  NS2 NS2 NS1 VSS sg13_hv_nmos w=1u l=4u m=16
+
+* sign lines, OFFS7 high selects the sourcing legs (negative offset)
+XSLNN NS2 OB7   LN  VSS sg13_hv_nmos w=1u l=0.5u
+XSLNP NS2 OFFS7 LN  VDD sg13_hv_pmos w=1u l=0.5u
+XSLND LN  OFFS7 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSLPN IV_OFFS OFFS7 LP  VSS sg13_hv_nmos w=1u l=0.5u
+XSLPP IV_OFFS OB7   LP  VDD sg13_hv_pmos w=1u l=0.5u
+XSLPU LP  OFFS7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* sinking legs (positive offset), cut at the cascode gate
+XON6  Z6  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=64
+XON6C ISEL D6 Z6  VSS sg13_hv_nmos w=1u l=4u m=64
+XON5  Z5  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=32
+XON5C ISEL D5 Z5  VSS sg13_hv_nmos w=1u l=4u m=32
+XON4  Z4  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=16
+XON4C ISEL D4 Z4  VSS sg13_hv_nmos w=1u l=4u m=16
+XON3  Z3  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=8
+XON3C ISEL D3 Z3  VSS sg13_hv_nmos w=1u l=4u m=8
+XON2  Z2  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=4
+XON2C ISEL D2 Z2  VSS sg13_hv_nmos w=1u l=4u m=4
+XON1  Z1  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=2
+XON1C ISEL D1 Z1  VSS sg13_hv_nmos w=1u l=4u m=2
+XON0  Z0  NS1 VSS VSS sg13_hv_nmos w=1u l=4u
+XON0C ISEL D0 Z0  VSS sg13_hv_nmos w=1u l=4u
+
+* sourcing legs (negative offset), cut at the cascode gate
+XOP6  Y6  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=64
+XOP6C ISEL E6 Y6  VDD sg13_hv_pmos w=1u l=4u m=64
+XOP5  Y5  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=32
+XOP5C ISEL E5 Y5  VDD sg13_hv_pmos w=1u l=4u m=32
+XOP4  Y4  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=16
+XOP4C ISEL E4 Y4  VDD sg13_hv_pmos w=1u l=4u m=16
+XOP3  Y3  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=8
+XOP3C ISEL E3 Y3  VDD sg13_hv_pmos w=1u l=4u m=8
+XOP2  Y2  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=4
+XOP2C ISEL E2 Y2  VDD sg13_hv_pmos w=1u l=4u m=4
+XOP1  Y1  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=2
+XOP1C ISEL E1 Y1  VDD sg13_hv_pmos w=1u l=4u m=2
+XOP0  Y0  VP1 VDD VDD sg13_hv_pmos w=1u l=4u
+XOP0C ISEL E0 Y0  VDD sg13_hv_pmos w=1u l=4u
+
+* magnitude switches
+XSN6N LN  OFFS6 D6 VSS sg13_hv_nmos w=1u l=0.5u
+XSN6P LN  OB6   D6 VDD sg13_hv_pmos w=1u l=0.5u
+XSN6D D6  OB6   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP6N LP  OFFS6 E6 VSS sg13_hv_nmos w=1u l=0.5u
+XSP6P LP  OB6   E6 VDD sg13_hv_pmos w=1u l=0.5u
+XSP6U E6  OFFS6 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN5N LN  OFFS5 D5 VSS sg13_hv_nmos w=1u l=0.5u
+XSN5P LN  OB5   D5 VDD sg13_hv_pmos w=1u l=0.5u
+XSN5D D5  OB5   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP5N LP  OFFS5 E5 VSS sg13_hv_nmos w=1u l=0.5u
+XSP5P LP  OB5   E5 VDD sg13_hv_pmos w=1u l=0.5u
+XSP5U E5  OFFS5 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN4N LN  OFFS4 D4 VSS sg13_hv_nmos w=1u l=0.5u
+XSN4P LN  OB4   D4 VDD sg13_hv_pmos w=1u l=0.5u
+XSN4D D4  OB4   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP4N LP  OFFS4 E4 VSS sg13_hv_nmos w=1u l=0.5u
+XSP4P LP  OB4   E4 VDD sg13_hv_pmos w=1u l=0.5u
+XSP4U E4  OFFS4 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN3N LN  OFFS3 D3 VSS sg13_hv_nmos w=1u l=0.5u
+XSN3P LN  OB3   D3 VDD sg13_hv_pmos w=1u l=0.5u
+XSN3D D3  OB3   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP3N LP  OFFS3 E3 VSS sg13_hv_nmos w=1u l=0.5u
+XSP3P LP  OB3   E3 VDD sg13_hv_pmos w=1u l=0.5u
+XSP3U E3  OFFS3 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN2N LN  OFFS2 D2 VSS sg13_hv_nmos w=1u l=0.5u
+XSN2P LN  OB2   D2 VDD sg13_hv_pmos w=1u l=0.5u
+XSN2D D2  OB2   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP2N LP  OFFS2 E2 VSS sg13_hv_nmos w=1u l=0.5u
+XSP2P LP  OB2   E2 VDD sg13_hv_pmos w=1u l=0.5u
+XSP2U E2  OFFS2 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN1N LN  OFFS1 D1 VSS sg13_hv_nmos w=1u l=0.5u
+XSN1P LN  OB1   D1 VDD sg13_hv_pmos w=1u l=0.5u
+XSN1D D1  OB1   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP1N LP  OFFS1 E1 VSS sg13_hv_nmos w=1u l=0.5u
+XSP1P LP  OB1   E1 VDD sg13_hv_pmos w=1u l=0.5u
+XSP1U E1  OFFS1 VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN0N LN  OFFS0 D0 VSS sg13_hv_nmos w=1u l=0.5u
+XSN0P LN  OB0   D0 VDD sg13_hv_pmos w=1u l=0.5u
+XSN0D D0  OB0   VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSP0N LP  OFFS0 E0 VSS sg13_hv_nmos w=1u l=0.5u
+XSP0P LP  OB0   E0 VDD sg13_hv_pmos w=1u l=0.5u
+XSP0U E0  OFFS0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+XRL   OUT VSS VSS rppd w=1e-6 l=194.3e-6
+
+* wire loads
+CWIN  ISEL VSS 20f
+CWCP  VCP  VSS 10f
+CWOUT OUT  VSS 20f
+
+.ends output_mirror

@@ -1,0 +1,128 @@
+.. ===========================================================================
+.. design_review.rst   Findings against the pectherm plan
+.. ===========================================================================
+
+=======================
+pectherm design review
+=======================
+
+1 Findings
+==========
+
+The plan was read against the requirements before any circuit existed, and
+again later for the trim bench and the extracted rows. The table below keeps
+each fault that was shown with a failing case. Severity is serious where the
+fault alone breaks a binding row, and minor otherwise. The last column names
+the test or signoff row that covers the fix in this project. A row marked
+pending is not covered yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fit target ignored the load resistor's temperature coefficient
+       (rppd, 170 ppm/K), leaving +2.0 °C at −40 °C after trim and about
+       0.6 % of span nonlinearity.
+     - serious
+     - The fit works on the ratios x = I_V/I_P and
+       y = V_target/(2·R_L·I_P), with R1, R2 and R_L rppd of one width, so
+       the coefficient cancels.
+     - ``tests/test_fit.py`` (a table with a 170 ppm/K coefficient gives the
+       ratio-form result, and a frozen R_L does not); rows nonlinearity and
+       temperature_error.
+   * - R2
+     - npn13G2 area mismatch is drawn per instance (10 % of IS), so one Q1
+       against eight Q2 gave a 5 % PTAT error and trim ranges that clamped
+       beyond 1.6σ.
+     - serious
+     - Q1, Q2 and Q3 are 8, 64 and 4 separate instances. GAIN has 8 bits
+       (±12.8 %) and OFFS reaches ±127 mV.
+     - Rows temperature_error_mismatch and trim_range_mismatch (10 samples
+       at tt).
+   * - R3
+     - Mid-scale trim currents sat on the fitted line (+96 mV from OFFS,
+       gain 2.128 from GAIN), so the untrimmed slope was 5.32 mV/°C.
+     - serious
+     - OFFS is sign and magnitude with 0 adding no current, at the mirror
+       input. GAIN is offset binary with the fixed leg sized so that 128
+       gives exactly 2.
+     - Rows function_slope (tt) and trim_range (every corner).
+   * - R4
+     - Six current ratios on the signal path each moved with supply, and the
+       converter's master device followed VDD, giving 4.4 mV (0.88 °C) of
+       supply shift at 125 °C.
+     - serious
+     - Every mirror carrying I_P or I_V is cascoded, master device included,
+       and each ratio is budgeted at 0.015 % over 3.0 to 3.6 V.
+     - Row supply_shift at every corner, and the supply-step runs of each
+       block made while it was designed.
+   * - R5
+     - A fixed ±10 °C window around the nominal switch-over missed it in
+       about one mismatch run in ten, leaving segment_step unjudged.
+     - serious
+     - The step bench finds each sample's switch-over from SEL in a coarse
+       sweep over the whole range, then measures across it in a fine sweep.
+     - Row segment_step (30 samples); ``tests/test_measure.py`` for the step
+       and switch-over measurement.
+   * - R6
+     - The error budget had no term for the segment step, of which about
+       0.85 remains after a 25/110 °C trim.
+     - minor
+     - The budget carries the term, and the line legs are sized for a 3σ
+       step of 0.48 % of span.
+     - Row temperature_error_mismatch.
+   * - R7
+     - The bend estimate ignored the rise of the npn13G2 ideality factor with
+       temperature, so the line slopes differ by about 5 %, not 2 %.
+     - minor
+     - The fit uses simulated currents, so it sees the real bend. The fine
+       legs were sized for about 300 nA.
+     - Row nonlinearity at tt; the fit reports its fitted and realised peak
+       error.
+   * - R8
+     - The supply-current budget undercounted its branches.
+     - minor
+     - The budget is a branch table (79 µA against 150 µA).
+     - Row supply_current.
+   * - R9
+     - The crossing list had no fast and hot run at low supply.
+     - minor
+     - ff with bcs passives at 125 °C and 3.0 V is on the crossing list.
+     - Crossing runs, pending (``crossings`` in ``signoff/pending``).
+   * - R10
+     - The trim bench read only the nominal and chosen codes, so a wrong
+       binary weight (GAIN[6] of 60 units instead of 64) passed trim_step
+       and trim_range while the real step at 127 to 128 was 1.0 °C.
+     - serious
+     - The trim bench reads OUT at 125 °C on both sides of every binary
+       carry of GAIN and OFFS and at the end codes, and takes trim_step and
+       the available range from those readings.
+     - Rows trim_step, trim_range and trim_range_mismatch;
+       ``tests/test_trimbench.py`` for the carry codes and the measured
+       margins.
+   * - R11
+     - Capacitance-only extraction leaves the extracted DC rows blind to
+       wire resistance in the mirror arrays (100 Ω more in one β leg costs
+       about 0.9 °C of segment step).
+     - serious
+     - Extract resistance on the source and supply nets of the mirror arrays
+       and use that netlist for temperature_error and nonlinearity.
+     - Not built: the linearizer layout does not exist yet, so the rule
+       stands in ``signoff/pending`` under the layout item.
+
+2 Checked and sound
+===================
+
+The following points of the plan were worked through and held: the lines
+cross where the comparator switches at every corner, current polarities agree
+across every block boundary, headroom holds at slow_cold and 3.0 V, every
+npn13G2 is diode-connected, the core start-up ratio sits near NF(T), a
+metastable comparator near the breakpoint moves the output by less than
+0.2 mV, leakage at 125 °C stays below 0.1 nA, and the linearizer needs about
+6,000 µm² of gate against its 20,000 µm² budget.

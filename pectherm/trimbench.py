@@ -1,0 +1,280 @@
+# ============================================================================
+# trimbench.py   Trim testbench: readings, codes, error after trim
+# ============================================================================
+"""Command testbench of the trim rows, run by signoff for each corner and sample.
+
+The first ngspice run takes the trim readings. pectherm.trim turns them into
+codes, and further runs on the same header and netlist sweep the trimmed
+channel over temperature and supply and read OUT on both sides of every
+binary carry of GAIN and OFFS. Each reading is taken from a settled transient,
+because the channel has no DC operating point that ngspice finds from zero.
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from pectherm import trim
+from pectherm.measure import MeasureError
+
+SWEEP = (-40.0, 125.0, 15.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+STEP_TEMP = 125.0
+OFFS_READ = 32
+VOLTS_PER_C = trim.TARGET_SLOPE
+LEVELS = ("cells/vbe_converter.spice", "cells/linearizer.spice", "cells/pectherm.spice")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def error_c(temps, volts):
+    """Largest reported-temperature error against the target line."""
+    temps, volts = np.asarray(temps, dtype=float), np.asarray(volts, dtype=float)
+    if len(temps) == 0 or len(temps) != len(volts):
+        raise MeasureError("error needs equal, non-empty temperature and output lists")
+    return float(np.max(np.abs(trim.reported_temp(volts) - temps)))
+
+
+def supply_shift_c(sweeps):
+    """Largest spread of reported temperature between supplies, at one temperature."""
+    if len(sweeps) < 2:
+        raise MeasureError("supply shift needs sweeps at two supplies or more")
+    stacked = np.array([np.asarray(volts, dtype=float) for volts in sweeps.values()])
+    if stacked.ndim != 2:
+        raise MeasureError("supply sweeps differ in length")
+    return float(np.max(stacked.max(axis=0) - stacked.min(axis=0)) / VOLTS_PER_C)
+
+
+def step_c(pairs):
+    """Largest change of reported temperature for one code step."""
+    if not pairs:
+        raise MeasureError("no code steps read")
+    return max(abs(high - low) for low, high in pairs) / VOLTS_PER_C
+
+
+def measured_margins(solution, gain_ends, offs_ends):
+    """Range margins in LSB from readings at the end codes.
+
+    gain_ends: OUT at GAIN 0, 128 and 255 (OFFS 0); offs_ends: OUT at OFFS
+    -127, 0 and +127 (GAIN 128), all at one temperature.
+    """
+    g_low, g_mid, g_high = gain_ends
+    o_low, o_mid, o_high = offs_ends
+    if not (g_low < g_mid < g_high and o_low < o_mid < o_high):
+        raise MeasureError("end-code readings are not in order")
+    ratio_low, ratio_high = g_low / g_mid, g_high / g_mid
+    gain_lsb = (ratio_high - ratio_low) / trim.GAIN_MAX
+    needed = trim.gain_factor(solution.gain_ideal)
+    gain_margin = min(ratio_high - needed, needed - ratio_low) / gain_lsb
+    needed_offs = solution.offs_ideal * solution.unit_v
+    offs_margin = min(o_high - o_mid - needed_offs, needed_offs - (o_low - o_mid)) / solution.unit_v
+    return gain_margin, offs_margin
+
+
+def carry_codes(maximum):
+    """Code pairs on both sides of each binary carry, and the end codes."""
+    pairs = [(0, 1)]
+    bit = 2
+    while bit <= maximum:
+        pairs.append((bit - 1, bit))
+        bit *= 2
+    pairs.append((maximum - 1, maximum))
+    return pairs
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def pins(gain, offs):
+    """Pin levels (0 or 1) of both code buses, GAIN7 first."""
+    value = (gain << 8) | trim.offs_pins(offs)
+    return [(value >> bit) & 1 for bit in range(15, -1, -1)]
+
+
+PIN_NAMES = [f"g{bit}" for bit in range(7, -1, -1)] + [f"o{bit}" for bit in range(7, -1, -1)]
+
+
+def static_pins(gain, offs):
+    """Code pins held at the supply parameter, through 1 kOhm."""
+    lines = []
+    for name, level in zip(PIN_NAMES, pins(gain, offs)):
+        lines += [f"V{name} {name}s 0 {{supply*{level}}}", f"R{name} {name}s {name} 1k"]
+    return lines
+
+
+def stepped_pins(settings, supply, start, dwell):
+    """Code pins that walk through settings, one every dwell seconds."""
+    lines = []
+    for index, name in enumerate(PIN_NAMES):
+        points = []
+        for step, (_, gain, offs) in enumerate(settings):
+            level = supply * pins(gain, offs)[index]
+            begin = start + step * dwell
+            points += [f"{begin + 20e-9:.9g} {level:g}", f"{begin + dwell:.9g} {level:g}"]
+        first = supply * pins(settings[0][1], settings[0][2])[index]
+        lines += [f"V{name} {name}s 0 pwl(0 {first:g} {' '.join(points)})", f"R{name} {name}s {name} 1k"]
+    return lines
+
+
+def deck(title, supply, pin_lines, control):
+    """A deck on signoff's header and netlist; the supply powers up in 10 us, then EN."""
+    root = os.getcwd()
+    lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {os.path.join(root, level)}" for level in LEVELS]
+    lines += [f".param supply = {supply}",
+              "Vdd vdd 0 pwl(0 0 10u {supply})", "Ven ens 0 pwl(0 0 12u 0 12.02u {supply})", "Ren ens en 1k",
+              "xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm",
+              "Cload out 0 5p"]
+    lines += pin_lines + [".control"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text):
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    with open(path + ".sp", "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=os.environ["SIGNOFF_DIR"],
+                            capture_output=True, text=True, timeout=1500)
+    log = result.stdout + result.stderr
+    with open(path + ".log", "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or "error" in log.lower() or "too small" in log.lower():
+        raise MeasureError(f"ngspice failed in {name}; see {path}.log")
+    return log
+
+
+def settled(label, start, stop):
+    return [f"meas tran out_v avg v(out) from={start:.9g} to={stop:.9g}",
+            f"echo \"reading {label} $&out_v\""]
+
+
+def sweep_control(name, temps):
+    """One settled power-up per temperature."""
+    control = [f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t",
+               "  tran 100n 50u 0 200n"]
+    control += ["  " + line for line in settled(f"{name}_$t", 45e-6, 50e-6)]
+    return control + ["  destroy all", "end"]
+
+
+def readings_run(corner_vdd):
+    """Nominal codes, then OFFS at the reading code, at both trim temperatures."""
+    settings = [("nominal", trim.GAIN_NOMINAL, 0), ("other", trim.GAIN_NOMINAL, OFFS_READ)]
+    control = [f"foreach t {' '.join(f'{t:g}' for t in trim.TRIM_TEMPS)}", "  option temp=$t",
+               "  tran 100n 80u 0 200n"]
+    control += ["  " + line for line in settled("nominal_$t", 45e-6, 50e-6) + settled("other_$t", 75e-6, 80e-6)]
+    control += ["  destroy all", "end"]
+    values = parse_readings(run("trim_read", deck("pectherm trim readings", corner_vdd,
+                                                  stepped_pins(settings, corner_vdd, 20e-6, 30e-6), control)))
+    readings = []
+    for temp in trim.TRIM_TEMPS:
+        readings.append(trim.Reading(temp, 0, values[f"nominal_{temp:g}"]))
+        readings.append(trim.Reading(temp, OFFS_READ, values[f"other_{temp:g}"]))
+    return readings
+
+
+def sweeps_run(solution, corner_vdd):
+    """The trimmed channel at every supply, and the untrimmed one, over temperature."""
+    temps = np.arange(*SWEEP)
+    temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
+    control = []
+    for supply in sorted(set(SUPPLIES) | {corner_vdd}):
+        control += [f"alterparam supply={supply}", "reset"] + sweep_control(f"s{supply:g}", temps)
+    values = parse_readings(run("trim_sweep", deck("pectherm trimmed channel", corner_vdd,
+                                                   static_pins(solution.gain, solution.offs), control)))
+    nominal = parse_readings(run("trim_nominal", deck("pectherm untrimmed channel", corner_vdd,
+                                                      static_pins(trim.GAIN_NOMINAL, 0),
+                                                      sweep_control("n", temps))))
+    sweeps = {supply: np.array([values[f"s{supply:g}_{t:g}"] for t in temps])
+              for supply in sorted(set(SUPPLIES) | {corner_vdd})}
+    return temps, sweeps, np.array([nominal[f"n_{t:g}"] for t in temps])
+
+
+def steps_run(solution, corner_vdd):
+    """OUT at the step temperature for every code setting, in one transient."""
+    settings = step_readings(solution)
+    start, dwell = 40e-6, 12e-6
+    stop = start + dwell * len(settings)
+    control = [f"option temp={STEP_TEMP:g}", f"tran 100n {stop:.9g} 0 200n"]
+    for index, (label, _, _) in enumerate(settings):
+        end = start + (index + 1) * dwell
+        control += settled(label, end - 2e-6, end)
+    return parse_readings(run("trim_steps", deck("pectherm trim code steps", corner_vdd,
+                                                 stepped_pins(settings, corner_vdd, start, dwell), control)))
+
+
+def step_readings(solution):
+    """Labelled code settings read at the step temperature."""
+    readings = []
+    for low, high in carry_codes(trim.GAIN_MAX):
+        readings += [(f"gain_{low}", low, 0), (f"gain_{high}", high, 0)]
+    for low, high in carry_codes(trim.OFFS_MAX):
+        for sign in (1, -1):
+            readings += [(f"offs_{sign * low}", trim.GAIN_NOMINAL, sign * low),
+                         (f"offs_{sign * high}", trim.GAIN_NOMINAL, sign * high)]
+    for delta in (-1, 1):
+        gain = min(max(solution.gain + delta, 0), trim.GAIN_MAX)
+        offs = min(max(solution.offs + delta, -trim.OFFS_MAX), trim.OFFS_MAX)
+        readings += [(f"gain_{gain}_at", gain, solution.offs), (f"offs_{offs}_at", solution.gain, offs)]
+    readings += [("chosen", solution.gain, solution.offs), ("gain_128", trim.GAIN_NOMINAL, 0)]
+    seen, unique = set(), []
+    for item in readings:
+        if item[0] not in seen:
+            seen.add(item[0])
+            unique.append(item)
+    return unique
+
+
+def parse_readings(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("reading "):
+                _, label, number = line.split()
+                values[label] = float(number)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        solution = trim.solve(readings_run(corner_vdd))
+        temps, sweeps, nominal = sweeps_run(solution, corner_vdd)
+        values = steps_run(solution, corner_vdd)
+        gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
+        offs_pairs = [(values[f"offs_{s * a}"], values[f"offs_{s * b}"])
+                      for a, b in carry_codes(trim.OFFS_MAX) for s in (1, -1)]
+        near = [(values["chosen"], values[key]) for key in values if key.endswith("_at")]
+        gain_margin, offs_margin = measured_margins(
+            solution,
+            (values["gain_0"], values["gain_128"], values[f"gain_{trim.GAIN_MAX}"]),
+            (values[f"offs_{-trim.OFFS_MAX}"], values["gain_128"], values[f"offs_{trim.OFFS_MAX}"]))
+        figures = {
+            "error_before_c": error_c(temps, nominal),
+            "error_c": error_c(temps, sweeps[corner_vdd]),
+            "supply_shift_c": supply_shift_c(sweeps),
+            "step_c": step_c(gain_pairs + offs_pairs + near),
+            "range_margin_lsb": min(gain_margin, offs_margin),
+            "code_margin_lsb": solution.range_margin_lsb,
+        }
+    except (MeasureError, trim.TrimError, KeyError, OSError, subprocess.SubprocessError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_code = {solution.gain}")
+    print(f"offs_code = {solution.offs}")
+    print(f"unit_mv = {solution.unit_v * 1e3:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

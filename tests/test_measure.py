@@ -1,0 +1,178 @@
+# ============================================================================
+# test_measure.py   Bench measurements against known signals
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pectherm import measure
+
+VDD = 3.3
+
+
+def channel(temp, switch=40.0, step=0.0, bend=0.0):
+    """Ideal output with a segment change, a step and a parabolic bend."""
+    temp = np.asarray(temp, dtype=float)
+    out = 0.5 + 0.005 * (temp - 25.0) + bend * ((temp - 42.5) / 82.5) ** 2
+    out = out + np.where(temp > switch, step, 0.0)
+    sel = np.where(temp > switch, 0.0, VDD)
+    return out, sel
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+def test_transfer_of_ideal_line():
+    temp = np.arange(-40.0, 126.0, 1.0)
+    out, sel = channel(temp)
+    figures = measure.transfer(temp, out, sel, VDD)
+    assert figures["slope_mv_per_c"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["local_slope_min_mv_per_c"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["switches"] == 1
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transfer_nonlinearity_of_known_bend():
+    temp = np.arange(-40.0, 126.0, 0.5)
+    out, sel = channel(temp, bend=0.004)
+    inl = measure.transfer(temp, out, sel, VDD)["inl_pct"]
+    # least squares leaves two thirds of a parabola's height at its ends
+    assert inl == pytest.approx(0.004 * 2 / 3 / 0.825 * 100, rel=0.05)
+
+
+def test_transfer_local_slope_sees_a_dip():
+    temp = np.arange(-40.0, 126.0, 1.0)
+    out, sel = channel(temp, step=-0.004)
+    figures = measure.transfer(temp, out, sel, VDD)
+    assert figures["local_slope_min_mv_per_c"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_transfer_needs_full_range():
+    temp = np.arange(-30.0, 126.0, 1.0)
+    out, sel = channel(temp)
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(temp, out, sel, VDD)
+
+
+def test_switch_count_ignores_the_dead_band():
+    assert measure.count_switches([0, 1.5, 0, 1.6, 3.3, 3.3], VDD) == 1
+    assert measure.count_switches([3.3, 0, 3.3, 0], VDD) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.count_switches([1.5, 1.6], VDD)
+
+
+# ----------------------------------------------------------------------------
+# Segment step
+# ----------------------------------------------------------------------------
+
+BISECTION = np.array([42.5, 1.25, 21.875, 32.19, 37.34, 39.92, 41.21, 40.56, 40.24, 40.08,
+                      40.0, 40.04, 40.06, 39.0, 39.5, 40.56, 41.06])
+
+
+@pytest.mark.parametrize("step", [0.004, -0.004, 0.0])
+def test_segment_step_of_known_jump(step):
+    out, sel = channel(BISECTION, switch=40.05, step=step)
+    assert measure.segment_step(BISECTION, out, sel, VDD) == pytest.approx(step / 0.825 * 100, abs=1e-6)
+
+
+def test_segment_step_in_either_order():
+    out, sel = channel(BISECTION, switch=40.05, step=0.003)
+    forward = measure.segment_step(BISECTION, out, sel, VDD)
+    backward = measure.segment_step(BISECTION[::-1], out[::-1], sel[::-1], VDD)
+    assert forward == pytest.approx(backward)
+
+
+def test_segment_step_needs_one_change():
+    out, _ = channel(BISECTION)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_step(BISECTION, out, np.zeros_like(BISECTION), VDD)
+
+
+def test_segment_step_needs_points_near_the_change():
+    temp = np.array([30.0, 35.0, 40.0, 40.1, 45.0, 50.0])
+    out, sel = channel(temp, switch=40.05)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_step(temp, out, sel, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 100e-6, 20001)
+    start = 10e-6
+    tau = 2e-6
+    out = np.where(time > start, 0.5 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    settle = measure.settle_time(time, out, start)
+    assert settle == pytest.approx(tau * np.log(100), rel=0.01)
+
+
+def test_settle_time_sees_a_late_glitch():
+    time = np.linspace(0, 100e-6, 10001)
+    out = np.full_like(time, 0.5)
+    out[(time > 60e-6) & (time < 61e-6)] = 0.45
+    assert measure.settle_time(time, out, 10e-6) == pytest.approx(51e-6, abs=0.02e-6)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-5, 101)
+    out = np.linspace(0.1, 0.5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, out, 0.0)
+
+
+def test_crossing_time_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.crossing_time(time, np.array([0.0, 0.0, 3.3]), 1.65) == pytest.approx(1.5)
+
+
+# ----------------------------------------------------------------------------
+# Phase margin
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("second_pole, expected", [(1e6, 51.83), (3e5, 30.56), (1e12, 90.0)])
+def test_phase_margin_of_two_pole_loop(second_pole, expected):
+    freq = np.logspace(0, 9, 2000)
+    s = 2j * np.pi * freq
+    dc_gain = 1e4
+    first_pole = 1e6 / dc_gain
+    loop = dc_gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+    margin, unity, dc = measure.phase_margin(freq, 20 * np.log10(abs(loop)), np.degrees(np.angle(loop)))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert dc == pytest.approx(80.0, abs=0.01)
+
+
+def test_phase_margin_needs_gain_above_unity():
+    freq = np.logspace(0, 6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -np.ones(50), np.zeros(50))
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text(" temp-sweep temp out sel\n -4.0e1 -4.0e1 1.75e-1 3.3\n 1.25e2 1.25e2 1.0 0\n")
+    data = measure.read_wrdata(path)
+    assert list(data) == ["temp-sweep", "temp", "out", "sel"]
+    assert data["out"][1] == 1.0
+
+
+def test_wrdata_reader_rejects_garbled_file(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text("temp out\n1.0 2.0\n1.0 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+    path.write_text("temp out\n1.0 2.0 3.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_command_line_fails_on_missing_file(tmp_path):
+    assert measure.main(["transfer", str(tmp_path / "none.dat"), "3.3"]) == 1

@@ -1,0 +1,83 @@
+# pectherm
+
+pectherm is a current-output temperature sensor macro for a power-management
+chip on IHP SG13G2. It runs from 3.0 to 3.6 V on sg13_hv MOS devices and
+npn13G2 bipolars. Across an on-chip 50 kΩ rppd load its output follows
+V_OUT = 0.500 V + 5.00 mV/°C × (T − 25 °C) from −40 to 125 °C, and it is
+meant to stay within ±2 °C after a two-point trim at 25 and 110 °C.
+
+A self-biased ΔVBE core makes a PTAT current I_P, and a VBE-to-current
+converter makes a current I_V that bends with temperature. A current-mode
+two-segment minimax linearizer builds two lines β_k·I_P − a_k·I_V, a current
+comparator picks the segment where the lines cross, and a transmission-gate
+multiplexer passes the chosen line to an output mirror. The output mirror has
+a gain of 2, binary GAIN and OFFS trim legs, and drives the rppd load.
+
+## 1 Block diagram
+
+The channel has four blocks under the top cell `pectherm`.
+
+```
+            EN                                      GAIN[7:0]  OFFS[7:0]
+            |                                           |          |
+     +------v-------+ IP_CONV, IP_TAIL +-------------+  |          |
+     |  ptat_core   |----------------->|vbe_converter|  |          |
+     | Q1:Q2 = 8:64 |                  | 5T OTA, R2  |  |          |
+     +--+---------+-+                  +--+-------+--+  |          |
+  IP_LIN|         |IP_OFFS          IV_LIN|       |IV_OFFS          |
+     +--v---------|-----------------------v--+    |     |          |
+     | linearizer |                          |    |     |          |
+     |  line_mirror: cold and hot lines      |    |     |          |
+     |  current_comparator: I_V vs θ·I_P     |    |     |          |
+     |  current_mux: line -> ISEL or dump    |    |     |          |
+     +------------|-----------------+--------+    |     |          |
+                  |                 |ISEL         |     |          |
+                  |     +-----------v-------------v-----v----------v--+
+                  +---->| output_mirror  gain 2, trim legs, R_L 50 k  |---> OUT
+                        +---------------------------------------------+     5 pF
+```
+
+## 2 Results
+
+RESULTS
+
+## 3 Set-up
+
+Two commands do all the set-up on a fresh machine with the tools below. The
+first runs the main job, the untrimmed transfer curve at the typical corner.
+The second passes the tests: it runs pytest and then `signoff run` on the
+whole configuration.
+
+```
+make transfer
+make test
+```
+
+Both create a Python environment in `build/venv` from `requirements.txt`
+(numpy, scipy, pytest, matplotlib, from PyPI). `.ci/run` installs `make` and
+`rsync` from Debian when they are missing, then runs `make test` and prints
+`signoff/pending`.
+
+The project needs these tools on the machine: ngspice with the OSDI models of
+the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+signoff judges every row of the specification from the testbenches in this
+project. Its last line decides: only `SIGNOFF PASS` is signed off, and
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+## 4 Repository
+
+The table below lists where each part of the design lives.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block, the generated line parameters and the fit table |
+| `benches/` | ngspice testbenches, one per signoff bench |
+| `pectherm/` | the fitting script, the trim procedure and the bench measurements |
+| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `tests/` | pytest tests, their own inputs in `tests/cases/` and the planted faults |
+| `doc/` | datasheet, design review table, design notes and plots |
+
+Other useful targets are `make bench BENCH=step CORNER=slow_cold` for one
+bench at one corner, `make fit` to rerun the fit table and regenerate
+`cells/line_params.spice`, and `make plots` for the datasheet plots.
