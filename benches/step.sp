@@ -23,19 +23,19 @@ Cload out 0 5p
 * lines are read close to it.
 echo "temp out sel" > step.dat
 setplot const
-let half = {vdd} / 2
+* SEL swings rail to rail, and every supply of the corners is above 3 V
+let half = 1.5
 let low = -40
 let high = 125
 let probe = 0
 let side = 0
 while high - low > 0.1
   let probe = (low + high) / 2
-  set temperature = "$&probe"
-  option temp=$temperature
+  option temp=$&probe
   tran 100n 50u 0 200n
   meas tran out_v avg v(out) from=45u to=50u
   meas tran sel_v avg v(xdut.sel) from=45u to=50u
-  echo "$temperature $&out_v $&sel_v" >> step.dat
+  echo "$&probe $&out_v $&sel_v" >> step.dat
   set selected = "$&sel_v"
   destroy all
   setplot const
@@ -48,20 +48,37 @@ while high - low > 0.1
 end
 
 * two more points on each side of the change
-let offsets = vector(4)
-let offsets[0] = low - 1.0
-let offsets[1] = low - 0.5
-let offsets[2] = high + 0.5
-let offsets[3] = high + 1.0
-foreach index 0 1 2 3
-  setplot const
-  set temperature = "$&offsets[$index]"
-  option temp=$temperature
-  tran 100n 50u 0 200n
-  meas tran out_v avg v(out) from=45u to=50u
-  meas tran sel_v avg v(xdut.sel) from=45u to=50u
-  echo "$temperature $&out_v $&sel_v" >> step.dat
-  destroy all
-end
+let probe = low - 1.0
+option temp=$&probe
+tran 100n 50u 0 200n
+meas tran out_v avg v(out) from=45u to=50u
+meas tran sel_v avg v(xdut.sel) from=45u to=50u
+echo "$&probe $&out_v $&sel_v" >> step.dat
+destroy all
+setplot const
+let probe = low - 0.5
+option temp=$&probe
+tran 100n 50u 0 200n
+meas tran out_v avg v(out) from=45u to=50u
+meas tran sel_v avg v(xdut.sel) from=45u to=50u
+echo "$&probe $&out_v $&sel_v" >> step.dat
+destroy all
+setplot const
+let probe = high + 0.5
+option temp=$&probe
+tran 100n 50u 0 200n
+meas tran out_v avg v(out) from=45u to=50u
+meas tran sel_v avg v(xdut.sel) from=45u to=50u
+echo "$&probe $&out_v $&sel_v" >> step.dat
+destroy all
+setplot const
+let probe = high + 1.0
+option temp=$&probe
+tran 100n 50u 0 200n
+meas tran out_v avg v(out) from=45u to=50u
+meas tran sel_v avg v(xdut.sel) from=45u to=50u
+echo "$&probe $&out_v $&sel_v" >> step.dat
+destroy all
+setplot const
 .endc
 .end

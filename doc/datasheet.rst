@@ -79,9 +79,68 @@ error.
 4 Characteristics
 =================
 
-CHARACTERISTICS
+The characteristics below are from schematic simulations with the
+corner models of the PDK, in the signoff run of the first-cut channel. The
+three corners are tt (3.3 V, 27 °C), slow_cold (ss with wcs passives and
+HBT, 3.0 V, −40 °C) and fast_hot (ff with bcs passives and HBT, 3.6 V,
+125 °C). A figure marked partial comes from the settled points of a run that
+stopped with "timestep too small" elsewhere, which signoff does not accept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Parameter
+     - Limit
+     - Result
+   * - Supply current, 3.3 V, 27 °C, tt
+     - ≤ 150 µA
+     - 82.9 µA
+   * - Output within 1 % after EN rises
+     - ≤ 20 µs
+     - 7.3 to 12.0 µs, every corner at −40, 40 and 125 °C
+   * - Untrimmed slope, tt
+     - 4.85 to 5.15 mV/°C
+     - 5.26 mV/°C (partial, provisional line counts)
+   * - Nonlinearity against the best-fit line, tt
+     - ≤ 0.5 % of span
+     - 0.16 % (partial)
+   * - Segment changes in a rising sweep
+     - exactly 1
+     - 1 at tt and slow_cold (partial)
+   * - Converter loop phase margin
+     - ≥ 45°
+     - 69 to 71° at 125 °C, every corner
+   * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
+     - 0.9 to 1.1
+     - 1.012 to 1.041 (cases that settle)
+   * - Largest npn13G2 VCE, 3.6 V
+     - ≤ 1.5 V
+     - 0.81 V at tt and slow_cold
+   * - GAIN step, range
+     - —
+     - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
+   * - OFFS step, range
+     - —
+     - 1.0 mV, ±127 mV (offset unit measured at 1.00 mV at 25 °C and
+       1.02 mV at 110 °C, tt, trim readings)
+
+The npn13G2 card states its validity for VBE from 0.65 to 0.96 V. The Q2
+units run at 62.5 nA, where VBE reads about 0.70 V at −40 °C and 0.42 V at
+125 °C, so the hot end of the core runs on the card's extrapolation. The
+HBT self-heating model is off (``selft=0``) in every npn13G2.
 
 5 Verification
 ==============
 
-VERIFICATION
+``make test`` runs the pytest tests of the fitting script, the trim
+procedure and the bench measurements, then ``signoff run`` on
+``signoff/pectherm.toml``. Every row of the specification has its bench.
+The rows that are not met or could not be measured, the parts not built yet
+(the Verilog-A model, the linearizer layout and their planted faults) and
+the crossing runs stand in ``signoff/pending`` with their reasons.
+
+pectherm has no clocked logic. The segment select is the comparator's
+Schmitt trigger and inverters, as transistors, and the trim codes and EN are
+static pins. The logic rows of the specification (self-checking bench, reset
+test, OpenROAD flow and logic fault) therefore have nothing to judge.

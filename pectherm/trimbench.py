@@ -229,13 +229,18 @@ def step_readings(solution):
     return unique
 
 
-def parse_readings(path):
+def parse_readings(log):
+    """Values of the "reading LABEL VALUE" lines of an ngspice log."""
     values = {}
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("reading "):
-                _, label, number = line.split()
-                values[label] = float(number)
+    for line in log.splitlines():
+        if line.startswith("reading "):
+            fields = line.split()
+            if len(fields) != 3:
+                raise MeasureError(f"unreadable line: {line}")
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise MeasureError(f"unreadable line: {line}") from None
     return values
 
 

@@ -96,3 +96,12 @@ def test_stepped_pins_hold_each_setting():
     assert gain7.startswith("Vg7 g7s 0 pwl(0 3.3 ")
     assert gain7.endswith("1.5e-05 3.3 1.502e-05 0 2e-05 0)")
     assert offs0.endswith("1.5e-05 0 1.502e-05 3.3 2e-05 3.3)")
+
+
+def test_readings_are_parsed_from_the_log():
+    log = "Circuit: x\nreading nominal_25 0.49312\nout_v = 1\nreading other_25 0.5252\n"
+    assert trimbench.parse_readings(log) == {"nominal_25": 0.49312, "other_25": 0.5252}
+    with pytest.raises(measure.MeasureError):
+        trimbench.parse_readings("reading nominal_25\n")
+    with pytest.raises(measure.MeasureError):
+        trimbench.parse_readings("reading nominal_25 abc\n")

@@ -39,7 +39,30 @@ The channel has four blocks under the top cell `pectherm`.
 
 ## 2 Results
 
-RESULTS
+The figures below come from the schematic (no layout is drawn yet) in the
+`signoff run signoff/pectherm.toml` of the first-cut channel, unless a row
+says otherwise. A row that signoff could not judge is listed in
+`signoff/pending` with its reason. The channel's power-up transients still
+stop with "timestep too small" at some temperatures, and signoff voids any
+run in which that happens, so most transfer and trim figures are open. Where
+the settled points of such a run are quoted, the row says so.
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| supply_current | ≤ 150 µA | 82.9 µA at tt, met | schematic, signoff run |
+| enable_settling | ≤ 20 µs | 7.3 to 12.0 µs at every corner, −40, 40 and 125 °C, met | schematic, signoff run |
+| hbt_vce | ≤ 1.5 V | 0.81 V worst at tt and slow_cold; fast_hot stalls | schematic, signoff run, open |
+| loop_stability | ≥ 45° | 69 to 71° at 125 °C at every corner; not measured at −40 and 27 °C | schematic, signoff run, open |
+| core_startup | 0.9 to 1.1 | 1.012 to 1.041 in the cases that settle; 4 of 6 cases stall | schematic, signoff run, open |
+| function_slope | 4.85 to 5.15 mV/°C | 5.26 mV/°C from 28 of 34 settled points at tt, with provisional line counts | schematic, void transfer run, open |
+| nonlinearity | ≤ 0.5 % | 0.16 % from the same 28 points | schematic, void transfer run, open |
+| function_segments | 1 | one change at tt (between 50 and 65 °C) and at slow_cold in the settled points | schematic, void transfer runs, open |
+| trim, step and model rows | | not measured yet | see `signoff/pending` |
+
+The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
+tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
+procedure recovers known gains and offsets from synthetic readings in either
+order.
 
 ## 3 Set-up
 
