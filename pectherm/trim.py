@@ -117,11 +117,6 @@ def solve(readings):
                 OFFS_MAX - abs(offs_ideal))
 
 
-def predict(volts_nominal, trim):
-    """Output at the trimmed codes for an output at the nominal codes."""
-    return gain_factor(trim.gain) * (volts_nominal + trim.offs * trim.unit_v)
-
-
 def reported_temp(volts):
     return 25.0 + (volts - TARGET_V25) / TARGET_SLOPE
 
