@@ -52,9 +52,18 @@ XMO2  SEL      trigger VSS      VSS sg13_hv_nmos w=0.5u l=0.5u
 XMO3  SELB     SEL     VDD      VDD sg13_hv_pmos w=1u   l=0.5u
 XMO4  SELB     SEL     VSS      VSS sg13_hv_nmos w=0.5u l=0.5u
 
+* decision filter
+* MIM capacitors on the comparison, gain and trigger nodes. The gain stage
+* and the Schmitt trigger otherwise regenerate on 2 fF, which stalls the
+* transient time step, and the filter also rides out short disturbances of
+* sense. The gain node slews 1 V in about 0.4 us on its u_P load.
+XCS   sense    VSS     cap_cmim w=7e-6 l=7e-6
+XCG   gain     VSS     cap_cmim w=8e-6 l=8e-6
+XCT   trigger  VSS     cap_cmim w=7e-6 l=7e-6
+XCU   upper    VDD     cap_cmim w=7e-6 l=7e-6
+XCL   lower    VSS     cap_cmim w=7e-6 l=7e-6
+
 * wire loads, SEL and SELB run to the multiplexer
-CWG   gain     VSS     2f
-CWT   trigger  VSS     2f
 CWS   SEL      VSS     10f
 CWSB  SELB     VSS     10f
 
