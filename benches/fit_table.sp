@@ -32,7 +32,7 @@ XRrl rl 0 0 rppd w=1e-6 l=194.3e-6
 echo "temp_c i_p i_v r_l" > fit_table.dat
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
-  tran 100n 50u 0 200n
+  tran 100n 50u 0 50n
   meas tran i_p avg i(vip) from=45u to=50u
   meas tran i_v avg i(viv) from=45u to=50u
   meas tran v_rl avg v(rl) from=45u to=50u

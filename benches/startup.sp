@@ -7,51 +7,55 @@
 .include cells/linearizer.spice
 .include cells/pectherm.spice
 
+.param ramp   = 10u
+.param pulsed = 0
+
 * ----------------------------------------------------------------------------
-* Three channels: fast ramp, slow ramp, enable pulses
+* Supply ramp, EN tied to the supply or pulsed
 * ----------------------------------------------------------------------------
-* Each channel has its own supply, and its pins follow that supply through
-* 1 kOhm. GAIN is 128 (GAIN7 high) and OFFS is 0.
-Vfast vfast 0 pwl(0 0 1u 0 11u {vdd})
-Vslow vslow 0 pwl(0 0 1u 0 1001u {vdd})
-Vpuls vpuls 0 pwl(0 0 1u 0 11u {vdd})
-Vpen  penab 0 pwl(0 0 100u 0 100.02u {vdd} 300u {vdd} 300.02u 0 400u 0 400.02u {vdd}
-+                 420u {vdd} 420.02u 0 421u 0 421.02u {vdd})
+* EN reaches the pin through 1 kOhm from one source and 1 GOhm from the other,
+* so one deck serves every case.
+Vdd  vdd 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
+Rtie vdd en {1k + pulsed*1G}
+Ven  ens 0 pwl(0 0 100u 0 100.02u {vdd} 300u {vdd} 300.02u 0 400u 0 400.02u {vdd}
++              420u {vdd} 420.02u 0 421u 0 421.02u {vdd})
+Ren  ens en {1G - pulsed*(1G - 1k)}
+Rg7  vdd g7 1k
 
-Rfe  vfast enf 1k
-Rfg  vfast gf7 1k
-xfast vfast 0 enf gf7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outf pectherm
-Cfast outf 0 5p
-
-Rse  vslow ens 1k
-Rsg  vslow gs7 1k
-xslow vslow 0 ens gs7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outs pectherm
-Cslow outs 0 5p
-
-Rpe  penab enp 1k
-Rpg  vpuls gp7 1k
-xpuls vpuls 0 enp gp7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 outp pectherm
-Cpuls outp 0 5p
+xdut vdd 0 en g7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out pectherm
+Cload out 0 5p
 
 * die temperature as a voltage, for kT/q
 Btemp tempc 0 v = temper
 
-.options method=gear reltol=1e-4
 .control
-tran 50n 1200u 0 500n
-let vt = 8.617333e-5 * (v(tempc) + 273.15)
-let ratio_fast = (v(xfast.xcore.q1) - v(xfast.xcore.q2)) / (vt * ln(8))
-let ratio_slow = (v(xslow.xcore.q1) - v(xslow.xcore.q2)) / (vt * ln(8))
-let ratio_puls = (v(xpuls.xcore.q1) - v(xpuls.xcore.q2)) / (vt * ln(8))
-meas tran fast_80u  find ratio_fast at=80u
-meas tran pulse_250u find ratio_puls at=250u
-meas tran pulse_end find ratio_puls at=1190u
-meas tran fast_end  find ratio_fast at=1190u
-meas tran slow_end  find ratio_slow at=1190u
-echo "ptat_ratio = $&fast_80u"
-echo "ptat_ratio = $&pulse_250u"
+* Each case is its own transient. Run together in one circuit, the channels
+* forced each other's time steps and the comparator stalled the run.
+define ptat(q1, q2, temp) (q1 - q2) / (8.617333e-5 * (temp + 273.15) * ln(8))
+
+alterparam pulsed=1
+reset
+tran 50n 500u 0 50n
+let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
+meas tran pulse_first find ratio at=250u
+meas tran pulse_end find ratio at=490u
+echo "ptat_ratio = $&pulse_first"
 echo "ptat_ratio = $&pulse_end"
+destroy all
+
+alterparam pulsed=0
+reset
+tran 50n 80u 0 50n
+let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
+meas tran fast_end find ratio at=79u
 echo "ptat_ratio = $&fast_end"
+destroy all
+
+alterparam ramp=1m
+reset
+tran 200n 1.2m 0 50n
+let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
+meas tran slow_end find ratio at=1.19m
 echo "ptat_ratio = $&slow_end"
 .endc
 .end

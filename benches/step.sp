@@ -32,7 +32,7 @@ let side = 0
 while high - low > 0.1
   let probe = (low + high) / 2
   option temp=$&probe
-  tran 100n 50u 0 200n
+  tran 100n 50u 0 50n
   meas tran out_v avg v(out) from=45u to=50u
   meas tran sel_v avg v(xdut.sel) from=45u to=50u
   echo "$&probe $&out_v $&sel_v" >> step.dat
@@ -50,7 +50,7 @@ end
 * two more points on each side of the change
 let probe = low - 1.0
 option temp=$&probe
-tran 100n 50u 0 200n
+tran 100n 50u 0 50n
 meas tran out_v avg v(out) from=45u to=50u
 meas tran sel_v avg v(xdut.sel) from=45u to=50u
 echo "$&probe $&out_v $&sel_v" >> step.dat
@@ -58,7 +58,7 @@ destroy all
 setplot const
 let probe = low - 0.5
 option temp=$&probe
-tran 100n 50u 0 200n
+tran 100n 50u 0 50n
 meas tran out_v avg v(out) from=45u to=50u
 meas tran sel_v avg v(xdut.sel) from=45u to=50u
 echo "$&probe $&out_v $&sel_v" >> step.dat
@@ -66,7 +66,7 @@ destroy all
 setplot const
 let probe = high + 0.5
 option temp=$&probe
-tran 100n 50u 0 200n
+tran 100n 50u 0 50n
 meas tran out_v avg v(out) from=45u to=50u
 meas tran sel_v avg v(xdut.sel) from=45u to=50u
 echo "$&probe $&out_v $&sel_v" >> step.dat
@@ -74,7 +74,7 @@ destroy all
 setplot const
 let probe = high + 1.0
 option temp=$&probe
-tran 100n 50u 0 200n
+tran 100n 50u 0 50n
 meas tran out_v avg v(out) from=45u to=50u
 meas tran sel_v avg v(xdut.sel) from=45u to=50u
 echo "$&probe $&out_v $&sel_v" >> step.dat

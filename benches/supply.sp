@@ -17,7 +17,7 @@ xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm
 Cload out 0 5p
 
 .control
-tran 50n 80u 0 200n
+tran 50n 80u 0 50n
 meas tran idd avg i(vdd) from=60u to=80u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"

@@ -203,7 +203,7 @@ def _print(figures):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if not args:
-        print("usage: python3 -m pectherm.measure transfer|step|enable|loop [FILE [VDD]]", file=sys.stderr)
+        print("usage: python3 -m pectherm.measure transfer|step|enable [FILE [VDD]]", file=sys.stderr)
         return 2
     bench = args[0]
     try:
@@ -220,10 +220,6 @@ def main(argv=None):
             time, out, enable = column(data, "time"), column(data, "out"), column(data, "en")
             start = crossing_time(time, enable, 0.5 * vdd)
             _print({"settle_us": settle_time(time, out, start) * 1e6, "final_v": float(out[-1])})
-        elif bench == "loop":
-            margin, unity, dc = phase_margin(column(data, "frequency"), column(data, "gain_db"),
-                                             column(data, "phase_deg"))
-            _print({"phase_margin_deg": margin, "unity_khz": unity / 1e3, "dc_gain_db": dc})
         else:
             raise MeasureError(f"unknown bench {bench}")
     except (OSError, ValueError, KeyError) as error:

@@ -18,13 +18,13 @@ import numpy as np
 
 from pectherm import trim
 from pectherm.measure import MeasureError
+from pectherm.spice import includes, run
 
 SWEEP = (-40.0, 125.0, 15.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 STEP_TEMP = 125.0
 OFFS_READ = 32
 VOLTS_PER_C = trim.TARGET_SLOPE
-LEVELS = ("cells/vbe_converter.spice", "cells/linearizer.spice", "cells/pectherm.spice")
 
 
 # ----------------------------------------------------------------------------
@@ -123,29 +123,13 @@ def stepped_pins(settings, supply, start, dwell):
 
 def deck(title, supply, pin_lines, control):
     """A deck on signoff's header and netlist; the supply powers up in 10 us, then EN."""
-    root = os.getcwd()
-    lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {os.path.join(root, level)}" for level in LEVELS]
+    lines = [f"* {title}"] + includes()
     lines += [f".param supply = {supply}",
               "Vdd vdd 0 pwl(0 0 10u {supply})", "Ven ens 0 pwl(0 0 12u 0 12.02u {supply})", "Ren ens en 1k",
               "xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm",
               "Cload out 0 5p"]
     lines += pin_lines + [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run(name, text):
-    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    with open(path + ".sp", "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=os.environ["SIGNOFF_DIR"],
-                            capture_output=True, text=True, timeout=1500)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "error" in log.lower() or "too small" in log.lower():
-        raise MeasureError(f"ngspice failed in {name}; see {path}.log")
-    return log
 
 
 def settled(label, start, stop):
@@ -156,7 +140,7 @@ def settled(label, start, stop):
 def sweep_control(name, temps):
     """One settled power-up per temperature."""
     control = [f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t",
-               "  tran 100n 50u 0 200n"]
+               "  tran 100n 50u 0 50n"]
     control += ["  " + line for line in settled(f"{name}_$t", 45e-6, 50e-6)]
     return control + ["  destroy all", "end"]
 
@@ -165,7 +149,7 @@ def readings_run(corner_vdd):
     """Nominal codes, then OFFS at the reading code, at both trim temperatures."""
     settings = [("nominal", trim.GAIN_NOMINAL, 0), ("other", trim.GAIN_NOMINAL, OFFS_READ)]
     control = [f"foreach t {' '.join(f'{t:g}' for t in trim.TRIM_TEMPS)}", "  option temp=$t",
-               "  tran 100n 80u 0 200n"]
+               "  tran 100n 80u 0 50n"]
     control += ["  " + line for line in settled("nominal_$t", 45e-6, 50e-6) + settled("other_$t", 75e-6, 80e-6)]
     control += ["  destroy all", "end"]
     values = parse_readings(run("trim_read", deck("pectherm trim readings", corner_vdd,
@@ -199,7 +183,7 @@ def steps_run(solution, corner_vdd):
     settings = step_readings(solution)
     start, dwell = 40e-6, 12e-6
     stop = start + dwell * len(settings)
-    control = [f"option temp={STEP_TEMP:g}", f"tran 100n {stop:.9g} 0 200n"]
+    control = [f"option temp={STEP_TEMP:g}", f"tran 100n {stop:.9g} 0 50n"]
     for index, (label, _, _) in enumerate(settings):
         end = start + (index + 1) * dwell
         control += settled(label, end - 2e-6, end)

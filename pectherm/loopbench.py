@@ -1,0 +1,90 @@
+# ============================================================================
+# loopbench.py   Converter loop gain on a started core
+# ============================================================================
+"""Command testbench of loop_stability, run by signoff at each corner and temperature.
+
+ngspice finds no operating point of the channel from zero, and its fallbacks
+can return the core's dead state. The channel is therefore powered up in a
+transient with the loop closed, its node voltages become nodesets, and the
+AC run starts Newton from them. The core's delta-VBE ratio of that operating
+point is printed before the margin.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from pectherm.measure import MeasureError, phase_margin, read_wrdata, column
+from pectherm.spice import check_newton, includes, nodesets, run
+
+BOLTZMANN_EV = 8.617333e-5
+
+CHANNEL = [
+    "xcore  vdd 0 en ip_conv ip_tail ip_lin ip_offs ptat_core",
+    "xota   vdd 0 en ip_tail ip_conv vr2 ota_out converter_ota",
+    "xstage vdd 0 en ip_conv gate vr2 iv_lin iv_offs converter_stage",
+    "xlin   vdd 0 en ip_lin iv_lin isel sel linearizer",
+    "xout   vdd 0 en isel ip_offs iv_offs g7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 out output_mirror",
+    "Cload  out 0 5p",
+    "Rg7    vdd g7 1k",
+    # replica of the second stage on the OTA output, its outputs into diodes
+    "xdummy vdd 0 en dummy_conv ota_out dummy_r2 dummy_lin dummy_offs converter_stage",
+    "Idummy vdd dummy_conv 4u",
+    "XPdl   dummy_lin  dummy_lin  vdd vdd sg13_hv_pmos w=4u l=2u m=2",
+    "XPdo   dummy_offs dummy_offs vdd vdd sg13_hv_pmos w=4u l=2u",
+]
+
+# loop closed for the power-up
+CLOSED = ["Vdd vdd 0 pwl(0 0 10u {vdd})", "Ven ens 0 pwl(0 0 12u 0 12.02u {vdd})", "Ren ens en 1k",
+          "Vbreak ota_out gate 0"]
+
+# The inductor closes the loop at DC and opens it for AC; the test signal
+# enters through the capacitor.
+OPENED = ["Vdd vdd 0 {vdd}", "Ven ens 0 {vdd}", "Ren ens en 1k",
+          "Lbreak ota_out gate 1G", "Cinj gate inject 1G", "Vinj inject 0 dc 0 ac 1"]
+
+
+def deck(title, temp, sources, extra, control):
+    lines = [f"* {title}"] + includes() + [f".temp {temp:g}"] + sources + CHANNEL + extra
+    return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    settle = os.path.join(folder, "settle.ic")
+    try:
+        run("loop_settle", deck("pectherm loop power-up", temp, CLOSED, [],
+                                ["tran 100n 60u 0 50n", f"wrnodev {settle}"]))
+        thermal = BOLTZMANN_EV * (temp + 273.15) * math.log(8)
+        log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, nodesets(settle), [
+            "op",
+            f"let ratio = (v(xcore.q1) - v(xcore.q2)) / {thermal:.9g}",
+            "echo \"ptat_ratio $&ratio\"",
+            "ac dec 40 1 1g",
+            "let ratio = v(ota_out) / v(gate)",
+            "let gain_db = db(ratio)",
+            "let phase_deg = 180 / pi * cph(ratio)",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {os.path.join(folder, 'loop.dat')} gain_db phase_deg"]))
+        check_newton(log, "loop_ac")
+        ratios = [float(line.split()[1]) for line in log.splitlines() if line.startswith("ptat_ratio ")]
+        if len(ratios) != 1 or not np.isfinite(ratios[0]):
+            raise MeasureError("no delta-VBE ratio in loop_ac.log")
+        data = read_wrdata(os.path.join(folder, "loop.dat"))
+        margin, unity, dc_gain = phase_margin(column(data, "frequency"), column(data, "gain_db"),
+                                              column(data, "phase_deg"))
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"loop bench: {error}", file=sys.stderr)
+        return 1
+    print(f"ptat_ratio = {ratios[0]:.4f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"unity_khz = {unity / 1e3:.4g}")
+    print(f"dc_gain_db = {dc_gain:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
