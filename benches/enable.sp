@@ -18,7 +18,7 @@ xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm
 Cload out 0 5p
 
 .control
-tran 20n 110u 0 50n
+tran 20n 110u 0 20n
 let out = v(out)
 let en = v(en)
 set wr_singlescale

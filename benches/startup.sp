@@ -30,12 +30,13 @@ Btemp tempc 0 v = temper
 
 .control
 * Each case is its own transient. Run together in one circuit, the channels
-* forced each other's time steps and the comparator stalled the run.
+* forced each other's time steps and the comparator stalled the run. The
+* 20 ns step limit keeps the fast ramp at ff and -40 C from stalling.
 define ptat(q1, q2, temp) (q1 - q2) / (8.617333e-5 * (temp + 273.15) * ln(8))
 
 alterparam pulsed=1
 reset
-tran 50n 500u 0 50n
+tran 50n 500u 0 20n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
 meas tran pulse_first find ratio at=250u
 meas tran pulse_end find ratio at=490u
@@ -45,7 +46,7 @@ destroy all
 
 alterparam pulsed=0
 reset
-tran 50n 80u 0 50n
+tran 50n 80u 0 20n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
 meas tran fast_end find ratio at=79u
 echo "ptat_ratio = $&fast_end"
@@ -53,7 +54,7 @@ destroy all
 
 alterparam ramp=1m
 reset
-tran 200n 1.2m 0 50n
+tran 200n 1.2m 0 20n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
 meas tran slow_end find ratio at=1.19m
 echo "ptat_ratio = $&slow_end"

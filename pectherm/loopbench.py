@@ -6,8 +6,8 @@
 ngspice finds no operating point of the channel from zero, and its fallbacks
 can return the core's dead state. The channel is therefore powered up in a
 transient with the loop closed, its node voltages become nodesets, and the
-AC run starts Newton from them. The core's delta-VBE ratio of that operating
-point is printed before the margin.
+AC run starts Newton from them and fails if Newton needs a fallback. The
+core's delta-VBE ratio at the end of the power-up is printed with the margin.
 """
 
 import math
@@ -42,7 +42,7 @@ CLOSED = ["Vdd vdd 0 pwl(0 0 10u {vdd})", "Ven ens 0 pwl(0 0 12u 0 12.02u {vdd})
 
 # The inductor closes the loop at DC and opens it for AC; the test signal
 # enters through the capacitor.
-OPENED = ["Vdd vdd 0 {vdd}", "Ven ens 0 {vdd}", "Ren ens en 1k",
+OPENED = [".option itl1=500", "Vdd vdd 0 {vdd}", "Ven ens 0 {vdd}", "Ren ens en 1k",
           "Lbreak ota_out gate 1G", "Cinj gate inject 1G", "Vinj inject 0 dc 0 ac 1"]
 
 
@@ -56,23 +56,24 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     settle = os.path.join(folder, "settle.ic")
     try:
-        run("loop_settle", deck("pectherm loop power-up", temp, CLOSED, [],
-                                ["tran 100n 60u 0 50n", f"wrnodev {settle}"]))
         thermal = BOLTZMANN_EV * (temp + 273.15) * math.log(8)
-        log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, nodesets(settle), [
-            "op",
+        log = run("loop_settle", deck("pectherm loop power-up", temp, CLOSED, [], [
+            "tran 100n 100u 0 50n",
             f"let ratio = (v(xcore.q1) - v(xcore.q2)) / {thermal:.9g}",
-            "echo \"ptat_ratio $&ratio\"",
+            "meas tran ratio_end find ratio at=99u",
+            "echo \"ptat_ratio $&ratio_end\"",
+            f"wrnodev {settle}"]))
+        ac_log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, nodesets(settle), [
             "ac dec 40 1 1g",
             "let ratio = v(ota_out) / v(gate)",
             "let gain_db = db(ratio)",
             "let phase_deg = 180 / pi * cph(ratio)",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {os.path.join(folder, 'loop.dat')} gain_db phase_deg"]))
-        check_newton(log, "loop_ac")
+        check_newton(ac_log, "loop_ac")
         ratios = [float(line.split()[1]) for line in log.splitlines() if line.startswith("ptat_ratio ")]
         if len(ratios) != 1 or not np.isfinite(ratios[0]):
-            raise MeasureError("no delta-VBE ratio in loop_ac.log")
+            raise MeasureError("no delta-VBE ratio in loop_settle.log")
         data = read_wrdata(os.path.join(folder, "loop.dat"))
         margin, unity, dc_gain = phase_margin(column(data, "frequency"), column(data, "gain_db"),
                                               column(data, "phase_deg"))
