@@ -79,12 +79,12 @@ error.
 4 Characteristics
 =================
 
-The characteristics below are from schematic simulations with the
-corner models of the PDK, in the signoff run of the first-cut channel. The
-three corners are tt (3.3 V, 27 °C), slow_cold (ss with wcs passives and
-HBT, 3.0 V, −40 °C) and fast_hot (ff with bcs passives and HBT, 3.6 V,
-125 °C). A figure marked partial comes from the settled points of a run that
-stopped with "timestep too small" elsewhere, which signoff does not accept.
+The characteristics below are from schematic simulations with the corner
+models of the PDK, each from ``signoff sim`` of one bench at one corner on
+this revision, with the fitted line counts. The three corners are tt (3.3 V,
+27 °C), slow_cold (ss with wcs passives and HBT, 3.0 V, −40 °C) and fast_hot
+(ff with bcs passives and HBT, 3.6 V, 125 °C). The mismatch runs are made at
+tt with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -95,35 +95,58 @@ stopped with "timestep too small" elsewhere, which signoff does not accept.
      - Result
    * - Supply current, 3.3 V, 27 °C, tt
      - ≤ 150 µA
-     - 82.9 µA
+     - 82.5 µA
    * - Output within 1 % after EN rises
      - ≤ 20 µs
-     - 7.3 to 12.0 µs, every corner at −40, 40 and 125 °C
+     - 9.1 to 16.0 µs, every corner at −40, 40 and 125 °C
    * - Untrimmed slope, tt
      - 4.85 to 5.15 mV/°C
-     - 5.26 mV/°C (partial, provisional line counts)
+     - 5.003 mV/°C
+   * - Smallest local slope
+     - ≥ 4.0 mV/°C
+     - 4.80 to 4.83 mV/°C, every corner
    * - Nonlinearity against the best-fit line, tt
      - ≤ 0.5 % of span
-     - 0.16 % (partial)
+     - 0.187 %
    * - Segment changes in a rising sweep
      - exactly 1
-     - 1 at tt and slow_cold (partial)
+     - 1, every corner
+   * - Output step at the segment change, 3σ
+     - ±1.0 % of span
+     - 0.096 % (30 samples)
+   * - Error after trim, −40 to 125 °C
+     - ±2.0 °C
+     - 0.41 °C at tt, 0.42 °C at slow_cold, 0.35 °C at
+       fast_hot, 0.95 °C worst of 10 samples
+   * - Error before trim, tt
+     - printed only
+     - 0.33 °C (2.2 to 10.5 °C on the 10 samples)
+   * - Shift after trim, 3.0 to 3.6 V
+     - ≤ 0.5 °C
+     - 0.087 °C at tt, 0.066 °C at slow_cold, 0.070 °C at
+       fast_hot
+   * - Largest step of one trim code
+     - ≤ 0.3 °C
+     - 0.368 °C at tt and 0.778 °C at slow_cold (OFFS 126 to 127),
+       0.288 °C at fast_hot; not met
    * - Converter loop phase margin
      - ≥ 45°
-     - 69 to 71° at 125 °C, every corner
+     - 64.1 to 70.2°, every corner at −40, 27 and 125 °C, except
+       slow_cold at 125 °C (not measured)
    * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
      - 0.9 to 1.1
-     - 1.012 to 1.041 (cases that settle)
+     - 1.012 to 1.041, every corner and case
    * - Largest npn13G2 VCE, 3.6 V
      - ≤ 1.5 V
-     - 0.81 V at tt and slow_cold
+     - 0.81 V
    * - GAIN step, range
      - —
      - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
    * - OFFS step, range
      - —
-     - 1.0 mV, ±127 mV (offset unit measured at 1.00 mV at 25 °C and
-       1.02 mV at 110 °C, tt, trim readings)
+     - 1.0 mV, ±127 mV (offset unit measured at 1.01 mV at tt). The
+       step from +126 to +127 is 1.8 mV at tt and 3.9 mV at slow_cold,
+       against 1.03 mV for every other step of OFFS[0].
 
 The npn13G2 card states its validity for VBE from 0.65 to 0.96 V. The Q2
 units run at 62.5 nA, where VBE reads about 0.70 V at −40 °C and 0.42 V at

@@ -101,16 +101,49 @@ Each failure below is given with its cause and its fix.
      - SEL and SELB sat mid-rail in subthreshold, so every multiplexer
        switch was half on between the high-impedance line nodes.
      - 20 fF of estimated wiring on each line node.
-   * - The channel has no DC operating point that ngspice finds, and its
-       power-up transients still stop with "timestep too small" at some
-       temperatures (open).
-     - Not found yet. Gmin and source stepping fail even for the core and
-       converter alone, because the self-biased loop also has a zero-current
-       state, and ngspice's transient fallback then stalls. ``rshunt`` of
-       1 TΩ and EN raised after the supply reduced the stalls but did not
-       remove them.
-     - Open. The testbenches read each temperature from a settled power-up
-       transient and stand in ``signoff/pending`` wherever a run stalls.
+   * - Power-up transients of the whole channel stopped with "timestep too
+       small" at 6 of 34 temperatures at tt and 23 at fast_hot, naming the
+       npn13G2 Q1.
+     - The comparator's gain stage and Schmitt trigger regenerated on nodes
+       of 2 fF or less (``gain``, ``trigger``, ``upper``, ``lower``,
+       ``sense``). The core had been static for microseconds when the runs
+       failed, so the device that ngspice named was not the cause.
+     - MIM capacitors of 75 to 100 fF filter those nodes. The transfer bench
+       then runs all 34 temperatures at tt, slow_cold and fast_hot, and the
+       decision still settles the output within 14.2 µs of EN at tt.
+   * - Start-up bench stalled with three channels in one transient.
+     - Each channel's edges forced small time steps on the other two while
+       their comparators regenerated.
+     - One case per transient (fast ramp, 1 ms ramp, EN pulses), selected by
+       parameters of one channel.
+   * - Cold power-ups stalled with the 200 ns step limit of the testbenches
+       (trim sweeps at −40 and −25 °C, tt; the 1 ms ramp at −40 °C).
+     - The step size, not the circuit. The same deck ran with a 100 ns or
+       50 ns limit, and the fast ramp at ff and −40 °C needed 20 ns.
+     - Power-up transients are limited to 50 ns, and the start-up and enable
+       benches to 20 ns.
+   * - Loop gain below unity at −40 and 27 °C.
+     - ngspice found no operating point for the AC analysis, and its
+       transient fallback returned the core's zero-current state.
+     - The loop bench powers the channel up in a transient, writes its node
+       voltages as nodesets, and starts the AC analysis by Newton from them.
+       A run whose operating point needed a fallback is refused. Margins at
+       tt are 65.8 to 70.2°.
+   * - The channel has no DC operating point that ngspice finds from zero
+       (open).
+     - Gmin and source stepping fail, and the transient fallback with the
+       supplies applied at once stalls at −40 °C. A DC temperature sweep from
+       nodesets of a settled power-up runs by Newton except within about
+       2 °C of the switch-over, where the comparator's gain makes Newton fail
+       and the fallback lands on other solutions.
+     - Open. The transfer, step, fit-table and trim benches still read every
+       temperature from its own settled power-up, which keeps their figures
+       but costs most of the run time.
+   * - Untrimmed slope of 5.26 mV/°C at tt.
+     - The line counts were the hand-sized ones, because the fit table could
+       not be simulated while the channel stalled.
+     - ``make fit`` on the channel at tt (realised peak error 1.43 mV) gives
+       5.003 mV/°C.
    * - HBT self-heating gave NaN operating points.
      - The kit's thermal node of the npn13G2 model.
      - Every npn13G2 carries ``selft=0``. Each unit dissipates under 1 µW,

@@ -115,6 +115,55 @@ pending is not covered yet and stands in ``signoff/pending``.
        and use that netlist for temperature_error and nonlinearity.
      - Not built: the linearizer layout does not exist yet, so the rule
        stands in ``signoff/pending`` under the layout item.
+   * - R12
+     - The comparator's gain stage and Schmitt trigger regenerated on nodes
+       of 2 fF or less, and every power-up transient through the decision
+       could stall (6 of 34 transfer temperatures at tt, 23 at fast_hot).
+     - serious
+     - MIM capacitors of 75 to 100 fF on ``sense``, ``gain``, ``trigger``,
+       ``upper`` and ``lower``, as a deliberate filter.
+     - Transfer bench at all 34 temperatures at every corner; row
+       enable_settling. A run at EN with the breakpoint temperature is not
+       made yet (``comparator_decision`` in ``signoff/pending``).
+   * - R13
+     - Figures and AC analyses came from ngspice's fallback operating point,
+       which ran on a core that had not started.
+     - serious
+     - Figures are read from settled power-up transients. The loop bench
+       powers up first and runs the AC analysis by Newton from nodesets of
+       that state, refuses a fallback, and prints the core's ΔVBE ratio.
+     - Row loop_stability at −40, 27 and 125 °C at every corner;
+       ``tests/test_spice.py`` for the nodesets and the fallback check.
+   * - R14
+     - When SEL falls, the hysteresis node swings from about 1.0 V to
+       ``source_p`` and can kick the comparison node enough for SEL to
+       toggle between about 47 and 80 °C (estimate from the netlist).
+     - serious
+     - Not fixed yet: the leg is to be steered between ``source_p`` and a
+       node at the same potential.
+     - Pending (``hysteresis_kick`` in ``signoff/pending``).
+   * - R15
+     - The trim reads the OFFS unit on the +32 leg only, while every offset
+       leg is an ``m`` copy with one single-unit draw, about 1.4 °C (1σ) of
+       untrimmed offset at OFFS = −40.
+     - serious
+     - Not fixed yet: matched offset legs, the unit read for the sign that
+       the code uses, and a read-back at the chosen codes.
+     - Row temperature_error_mismatch (10 samples); pending
+       (``offset_unit_legs`` in ``signoff/pending``).
+   * - R16
+     - The linearizer's gates already sum to about 15,800 µm² against a
+       20,000 µm² budget that must also hold dummies and wiring.
+     - minor
+     - Not fixed yet: shrink the fine diodes and the gain-stage load, which
+       carry no matching, before the layout is drawn.
+     - Pending under ``linearizer_layout``.
+   * - R17
+     - The hysteresis leg is 0.375 % of θ·I_P, not the 0.5 % stated, and its
+       narrow width shifts its threshold.
+     - minor
+     - Not fixed yet: size the leg from whole fine units or state 0.375 %.
+     - Pending (``hysteresis_size`` in ``signoff/pending``).
 
 2 Checked and sound
 ===================

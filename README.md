@@ -39,25 +39,30 @@ The channel has four blocks under the top cell `pectherm`.
 
 ## 2 Results
 
-The figures below come from the schematic (no layout is drawn yet) in the
-`signoff run signoff/pectherm.toml` of the first-cut channel, unless a row
-says otherwise. A row that signoff could not judge is listed in
-`signoff/pending` with its reason. The channel's power-up transients still
-stop with "timestep too small" at some temperatures, and signoff voids any
-run in which that happens, so most transfer and trim figures are open. Where
-the settled points of such a run are quoted, the row says so.
+The figures below come from the schematic (no layout is drawn yet), each
+from `signoff sim signoff/pectherm.toml BENCH --corner CORNER` on this
+revision, one bench at one corner. The line counts are the fitted ones in
+`cells/line_params.spice` (`make fit` at tt). A row that is not met, or not
+measured at every corner, stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| supply_current | ≤ 150 µA | 82.9 µA at tt, met | schematic, signoff run |
-| enable_settling | ≤ 20 µs | 7.3 to 12.0 µs at every corner, −40, 40 and 125 °C, met | schematic, signoff run |
-| hbt_vce | ≤ 1.5 V | 0.81 V worst at tt and slow_cold; fast_hot stalls | schematic, signoff run, open |
-| loop_stability | ≥ 45° | 69 to 71° at 125 °C at every corner; not measured at −40 and 27 °C | schematic, signoff run, open |
-| core_startup | 0.9 to 1.1 | 1.012 to 1.041 in the cases that settle; 4 of 6 cases stall | schematic, signoff run, open |
-| function_slope | 4.85 to 5.15 mV/°C | 5.26 mV/°C from 28 of 34 settled points at tt, with provisional line counts | schematic, void transfer run, open |
-| nonlinearity | ≤ 0.5 % | 0.16 % from the same 28 points | schematic, void transfer run, open |
-| function_segments | 1 | one change at tt (between 50 and 65 °C) and at slow_cold in the settled points | schematic, void transfer runs, open |
-| trim, step and model rows | | not measured yet | see `signoff/pending` |
+| function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt (5.010 at fast_hot, printed only) | schematic, transfer bench |
+| function_monotonic | ≥ 4.0 mV/°C | 4.798 at tt, 4.815 at slow_cold, 4.831 at fast_hot | schematic, transfer bench |
+| function_segments | exactly 1 | 1 at tt, slow_cold and fast_hot | schematic, transfer bench |
+| nonlinearity | ≤ 0.5 % of span | 0.187 % at tt | schematic, transfer bench |
+| segment_step | ±1.0 % of span, 3σ | 0.096 % (30 samples at tt) | schematic, step bench |
+| temperature_error | ≤ 2.0 °C | 0.41 °C at tt; 0.42 °C at slow_cold; 0.35 °C at fast_hot | schematic, trim bench |
+| temperature_error_mismatch | ≤ 2.0 °C | 0.28 to 0.95 °C (10 samples at tt) | schematic, trim bench |
+| supply_shift | ≤ 0.5 °C | 0.087 °C at tt; 0.066 °C at slow_cold; 0.070 °C at fast_hot | schematic, trim bench |
+| trim_step | ≤ 0.3 °C | 0.368 °C at tt and 0.778 °C at slow_cold (OFFS 126 to 127), 0.288 °C at fast_hot; not met | schematic, trim bench |
+| trim_range, trim_range_mismatch | ≥ 0 LSB | 127 LSB at tt, 74 LSB or more on 10 samples | schematic, trim bench |
+| enable_settling | ≤ 20 µs | 9.1 to 16.0 µs at every corner, −40, 40 and 125 °C | schematic, enable bench |
+| supply_current | ≤ 150 µA | 82.5 µA at tt | schematic, supply bench |
+| hbt_vce | ≤ 1.5 V | 0.81 V worst (slow_cold, 3.6 V) | schematic, stress bench |
+| loop_stability | ≥ 45° | 64 to 70° at every corner and temperature except slow_cold at 125 °C, which is not measured | schematic, loop bench |
+| core_startup | 0.9 to 1.1 | 1.012 to 1.041 at every corner, both temperatures and every case | schematic, start-up bench |
+| model_agreement | ≤ 0.3 % of span | the model is not built | see `signoff/pending` |
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
