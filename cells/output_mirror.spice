@@ -68,17 +68,19 @@ XOFF_OUT  OUT     ENB VSS VSS sg13_hv_nmos w=2u l=0.5u
 * ----------------------------------------------------------------------------
 * Main mirror
 * ----------------------------------------------------------------------------
-* Every main device is the unit W/L = 2u/16u or a scaled copy of it, and every
+* Every main device is the unit W/L = 6u/16u or a scaled copy of it, and every
 * unit is its own instance because the kit draws width mismatch per instance.
 * Input 4 units, fixed leg 7 units and GAIN7 leg 1 unit give exactly 2 at
 * code 128. One LSB is 1/128 unit, so a gain step is 2^-10.
+* The unit is 6u wide so that V(ISEL) stays above 1.4 V at 12 uA with ss
+* devices, 125 C and 3.0 V. The 2u unit left 0.75 V there.
 
 * input diode, low-voltage cascode
-XMI1  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMI2  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMI3  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMI4  AI  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMIC  ISEL VCP AI  VDD sg13_hv_pmos w=2u l=4u m=4
+XMI1  AI  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMI2  AI  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMI3  AI  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMI4  AI  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMIC  ISEL VCP AI  VDD sg13_hv_pmos w=6u l=4u m=4
 
 * cascode gate bias
 * VCP follows ISEL down by one NMOS VGS, so the cascodes track the input
@@ -89,35 +91,36 @@ XMFB  FB  NP1  VSS VSS sg13_hv_nmos w=1u l=4u m=30
 XMFBC VCP IP_OFFS FB  VSS sg13_hv_nmos w=1u l=4u m=30
 
 * fixed output leg
-XMF1  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF2  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF3  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF4  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF5  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF6  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMF7  AF  ISEL VDD VDD sg13_hv_pmos w=2u l=16u
-XMFC  OUT VCP  AF  VDD sg13_hv_pmos w=2u l=4u m=7
+XMF1  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF2  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF3  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF4  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF5  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF6  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMF7  AF  ISEL VDD VDD sg13_hv_pmos w=6u l=16u
+XMFC  OUT VCP  AF  VDD sg13_hv_pmos w=6u l=4u m=7
 
 * gain legs
 * Legs down to GAIN4 keep the unit width and scale the length. The narrower
 * legs are made longer than the plain W/L ratio to offset their narrow-width
-* threshold shift at 27 C, and their cascodes keep the density.
-XMG7  A7  ISEL VDD VDD sg13_hv_pmos w=2u   l=16u
-XMG7C OUT C7   A7  VDD sg13_hv_pmos w=2u   l=4u
-XMG6  A6  ISEL VDD VDD sg13_hv_pmos w=2u   l=31.8u
-XMG6C OUT C6   A6  VDD sg13_hv_pmos w=2u   l=8u
-XMG5  A5  ISEL VDD VDD sg13_hv_pmos w=2u   l=63.4u
-XMG5C OUT C5   A5  VDD sg13_hv_pmos w=2u   l=16u
-XMG4  A4  ISEL VDD VDD sg13_hv_pmos w=2u   l=126.6u
-XMG4C OUT C4   A4  VDD sg13_hv_pmos w=2u   l=32u
-XMG3  A3  ISEL VDD VDD sg13_hv_pmos w=1u   l=131.5u
-XMG3C OUT C3   A3  VDD sg13_hv_pmos w=1u   l=32u
-XMG2  A2  ISEL VDD VDD sg13_hv_pmos w=0.5u l=141.3u
-XMG2C OUT C2   A2  VDD sg13_hv_pmos w=0.5u l=32u
-XMG1  A1  ISEL VDD VDD sg13_hv_pmos w=0.3u l=185.6u
-XMG1C OUT C1   A1  VDD sg13_hv_pmos w=0.3u l=45u
-XMG0  A0  ISEL VDD VDD sg13_hv_pmos w=0.3u l=371u
-XMG0C OUT C0   A0  VDD sg13_hv_pmos w=0.3u l=90u
+* threshold shift, and their cascodes keep the density. Every length is
+* matched to the GAIN7 leg at 125 C (tt), where the code steps are read.
+XMG7  A7  ISEL VDD VDD sg13_hv_pmos w=6u   l=16u
+XMG7C OUT C7   A7  VDD sg13_hv_pmos w=6u   l=4u
+XMG6  A6  ISEL VDD VDD sg13_hv_pmos w=6u   l=31.84u
+XMG6C OUT C6   A6  VDD sg13_hv_pmos w=6u   l=8u
+XMG5  A5  ISEL VDD VDD sg13_hv_pmos w=6u   l=63.5u
+XMG5C OUT C5   A5  VDD sg13_hv_pmos w=6u   l=16u
+XMG4  A4  ISEL VDD VDD sg13_hv_pmos w=6u   l=126.8u
+XMG4C OUT C4   A4  VDD sg13_hv_pmos w=6u   l=32u
+XMG3  A3  ISEL VDD VDD sg13_hv_pmos w=3u   l=128u
+XMG3C OUT C3   A3  VDD sg13_hv_pmos w=3u   l=32u
+XMG2  A2  ISEL VDD VDD sg13_hv_pmos w=1.5u l=130.3u
+XMG2C OUT C2   A2  VDD sg13_hv_pmos w=1.5u l=32u
+XMG1  A1  ISEL VDD VDD sg13_hv_pmos w=0.9u l=160u
+XMG1C OUT C1   A1  VDD sg13_hv_pmos w=0.9u l=40u
+XMG0  A0  ISEL VDD VDD sg13_hv_pmos w=0.9u l=320u
+XMG0C OUT C0   A0  VDD sg13_hv_pmos w=0.9u l=80u
 
 * A leg is cut at its cascode gate, so its main device drops into the linear
 * region and the cascodes of the other legs keep their bias.
@@ -161,107 +164,100 @@ XSG0A A0  GAIN0 VDD VDD sg13_hv_pmos w=1u l=0.5u
 * ----------------------------------------------------------------------------
 * Offset unit
 * ----------------------------------------------------------------------------
+* Each matched device is one device of N fingers, because the kit draws the
+* width error once per instance and m= copies would share one unit's draw.
+* The cascodes, and the VCP sink above, keep m= because their mismatch only
+* moves a drain voltage.
+
 * I_P reference, stacked NMOS diode
-XNP1  NP1 NP1 VSS VSS sg13_hv_nmos w=1u l=4u m={units_p}
+XNP1  NP1     NP1     VSS VSS sg13_hv_nmos w={1e-6*units_p} l=4u ng={units_p}
 XNP2  IP_OFFS IP_OFFS NP1 VSS sg13_hv_nmos w=1u l=4u m={units_p}
 
 * I_P share sunk from the summing diode
-XNM1  NM  NP1 VSS VSS sg13_hv_nmos w=1u l=4u m={mix_p}
+XNM1  NM      NP1     VSS VSS sg13_hv_nmos w={1e-6*mix_p} l=4u ng={mix_p}
 XNM2  IV_OFFS IP_OFFS NM  VSS sg13_hv_nmos w=1u l=4u m={mix_p}
 
 * summing diode, I_V_OFFS plus the I_P share, 10 nA per unit
-XPV1  VP1 VP1 VDD VDD sg13_hv_pmos w=1u l=4u m={units_v}
+XPV1  VP1     VP1     VDD VDD sg13_hv_pmos w={1e-6*units_v} l=4u ng={units_v}
 XPV2  IV_OFFS IV_OFFS VP1 VDD sg13_hv_pmos w=1u l=4u m={units_v}
 
 * copy of 16 units into the NMOS reference of the sinking legs
-XPC1  PC  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=16
-XPC2  NS2 IV_OFFS PC  VDD sg13_hv_pmos w=1u l=4u m=16
-XNS1  NS1 NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=16
-XNS2  NS2 NS2 NS1 VSS sg13_hv_nmos w=1u l=4u m=16
+XPC1  PC      VP1     VDD VDD sg13_hv_pmos w=16u l=4u ng=16
+XPC2  NS2     IV_OFFS PC  VDD sg13_hv_pmos w=1u  l=4u m=16
+XNS1  NS1     NS1     VSS VSS sg13_hv_nmos w=16u l=4u ng=16
+XNS2  NS2     NS2     NS1 VSS sg13_hv_nmos w=1u  l=4u m=16
 
-* sign lines, OFFS7 high selects the sourcing legs (negative offset)
-XSLNN NS2 OB7   LN  VSS sg13_hv_nmos w=1u l=0.5u
-XSLNP NS2 OFFS7 LN  VDD sg13_hv_pmos w=1u l=0.5u
-XSLND LN  OFFS7 VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSLPN IV_OFFS OFFS7 LP  VSS sg13_hv_nmos w=1u l=0.5u
-XSLPP IV_OFFS OB7   LP  VDD sg13_hv_pmos w=1u l=0.5u
-XSLPU LP  OFFS7 VDD VDD sg13_hv_pmos w=1u l=0.5u
+* Every leg conducts whatever the code, and the code only steers its drain
+* to ISEL or to a rail. Cutting legs at the cascode gate took over 12 us to
+* settle at 125 C, because the bias lines recharged the gates from 160 nA.
 
-* sinking legs (positive offset), cut at the cascode gate
-XON6  Z6  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=64
-XON6C ISEL D6 Z6  VSS sg13_hv_nmos w=1u l=4u m=64
-XON5  Z5  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=32
-XON5C ISEL D5 Z5  VSS sg13_hv_nmos w=1u l=4u m=32
-XON4  Z4  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=16
-XON4C ISEL D4 Z4  VSS sg13_hv_nmos w=1u l=4u m=16
-XON3  Z3  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=8
-XON3C ISEL D3 Z3  VSS sg13_hv_nmos w=1u l=4u m=8
-XON2  Z2  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=4
-XON2C ISEL D2 Z2  VSS sg13_hv_nmos w=1u l=4u m=4
-XON1  Z1  NS1 VSS VSS sg13_hv_nmos w=1u l=4u m=2
-XON1C ISEL D1 Z1  VSS sg13_hv_nmos w=1u l=4u m=2
-XON0  Z0  NS1 VSS VSS sg13_hv_nmos w=1u l=4u
-XON0C ISEL D0 Z0  VSS sg13_hv_nmos w=1u l=4u
+* sinking legs (positive offset)
+XON6  Z6  NS1 VSS VSS sg13_hv_nmos w=64u l=4u ng=64
+XON6C D6  NS2 Z6  VSS sg13_hv_nmos w=1u  l=4u m=64
+XON5  Z5  NS1 VSS VSS sg13_hv_nmos w=32u l=4u ng=32
+XON5C D5  NS2 Z5  VSS sg13_hv_nmos w=1u  l=4u m=32
+XON4  Z4  NS1 VSS VSS sg13_hv_nmos w=16u l=4u ng=16
+XON4C D4  NS2 Z4  VSS sg13_hv_nmos w=1u  l=4u m=16
+XON3  Z3  NS1 VSS VSS sg13_hv_nmos w=8u  l=4u ng=8
+XON3C D3  NS2 Z3  VSS sg13_hv_nmos w=1u  l=4u m=8
+XON2  Z2  NS1 VSS VSS sg13_hv_nmos w=4u  l=4u ng=4
+XON2C D2  NS2 Z2  VSS sg13_hv_nmos w=1u  l=4u m=4
+XON1  Z1  NS1 VSS VSS sg13_hv_nmos w=2u  l=4u ng=2
+XON1C D1  NS2 Z1  VSS sg13_hv_nmos w=1u  l=4u m=2
+XON0  Z0  NS1 VSS VSS sg13_hv_nmos w=1u  l=4u
+XON0C D0  NS2 Z0  VSS sg13_hv_nmos w=1u  l=4u
 
-* sourcing legs (negative offset), cut at the cascode gate
-XOP6  Y6  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=64
-XOP6C ISEL E6 Y6  VDD sg13_hv_pmos w=1u l=4u m=64
-XOP5  Y5  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=32
-XOP5C ISEL E5 Y5  VDD sg13_hv_pmos w=1u l=4u m=32
-XOP4  Y4  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=16
-XOP4C ISEL E4 Y4  VDD sg13_hv_pmos w=1u l=4u m=16
-XOP3  Y3  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=8
-XOP3C ISEL E3 Y3  VDD sg13_hv_pmos w=1u l=4u m=8
-XOP2  Y2  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=4
-XOP2C ISEL E2 Y2  VDD sg13_hv_pmos w=1u l=4u m=4
-XOP1  Y1  VP1 VDD VDD sg13_hv_pmos w=1u l=4u m=2
-XOP1C ISEL E1 Y1  VDD sg13_hv_pmos w=1u l=4u m=2
-XOP0  Y0  VP1 VDD VDD sg13_hv_pmos w=1u l=4u
-XOP0C ISEL E0 Y0  VDD sg13_hv_pmos w=1u l=4u
+* sourcing legs (negative offset)
+XOP6  Y6  VP1     VDD VDD sg13_hv_pmos w=64u l=4u ng=64
+XOP6C E6  IV_OFFS Y6  VDD sg13_hv_pmos w=1u  l=4u m=64
+XOP5  Y5  VP1     VDD VDD sg13_hv_pmos w=32u l=4u ng=32
+XOP5C E5  IV_OFFS Y5  VDD sg13_hv_pmos w=1u  l=4u m=32
+XOP4  Y4  VP1     VDD VDD sg13_hv_pmos w=16u l=4u ng=16
+XOP4C E4  IV_OFFS Y4  VDD sg13_hv_pmos w=1u  l=4u m=16
+XOP3  Y3  VP1     VDD VDD sg13_hv_pmos w=8u  l=4u ng=8
+XOP3C E3  IV_OFFS Y3  VDD sg13_hv_pmos w=1u  l=4u m=8
+XOP2  Y2  VP1     VDD VDD sg13_hv_pmos w=4u  l=4u ng=4
+XOP2C E2  IV_OFFS Y2  VDD sg13_hv_pmos w=1u  l=4u m=4
+XOP1  Y1  VP1     VDD VDD sg13_hv_pmos w=2u  l=4u ng=2
+XOP1C E1  IV_OFFS Y1  VDD sg13_hv_pmos w=1u  l=4u m=2
+XOP0  Y0  VP1     VDD VDD sg13_hv_pmos w=1u  l=4u
+XOP0C E0  IV_OFFS Y0  VDD sg13_hv_pmos w=1u  l=4u
 
-* magnitude switches
-XSN6N LN  OFFS6 D6 VSS sg13_hv_nmos w=1u l=0.5u
-XSN6P LN  OB6   D6 VDD sg13_hv_pmos w=1u l=0.5u
-XSN6D D6  OB6   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP6N LP  OFFS6 E6 VSS sg13_hv_nmos w=1u l=0.5u
-XSP6P LP  OB6   E6 VDD sg13_hv_pmos w=1u l=0.5u
-XSP6U E6  OFFS6 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN5N LN  OFFS5 D5 VSS sg13_hv_nmos w=1u l=0.5u
-XSN5P LN  OB5   D5 VDD sg13_hv_pmos w=1u l=0.5u
-XSN5D D5  OB5   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP5N LP  OFFS5 E5 VSS sg13_hv_nmos w=1u l=0.5u
-XSP5P LP  OB5   E5 VDD sg13_hv_pmos w=1u l=0.5u
-XSP5U E5  OFFS5 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN4N LN  OFFS4 D4 VSS sg13_hv_nmos w=1u l=0.5u
-XSN4P LN  OB4   D4 VDD sg13_hv_pmos w=1u l=0.5u
-XSN4D D4  OB4   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP4N LP  OFFS4 E4 VSS sg13_hv_nmos w=1u l=0.5u
-XSP4P LP  OB4   E4 VDD sg13_hv_pmos w=1u l=0.5u
-XSP4U E4  OFFS4 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN3N LN  OFFS3 D3 VSS sg13_hv_nmos w=1u l=0.5u
-XSN3P LN  OB3   D3 VDD sg13_hv_pmos w=1u l=0.5u
-XSN3D D3  OB3   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP3N LP  OFFS3 E3 VSS sg13_hv_nmos w=1u l=0.5u
-XSP3P LP  OB3   E3 VDD sg13_hv_pmos w=1u l=0.5u
-XSP3U E3  OFFS3 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN2N LN  OFFS2 D2 VSS sg13_hv_nmos w=1u l=0.5u
-XSN2P LN  OB2   D2 VDD sg13_hv_pmos w=1u l=0.5u
-XSN2D D2  OB2   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP2N LP  OFFS2 E2 VSS sg13_hv_nmos w=1u l=0.5u
-XSP2P LP  OB2   E2 VDD sg13_hv_pmos w=1u l=0.5u
-XSP2U E2  OFFS2 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN1N LN  OFFS1 D1 VSS sg13_hv_nmos w=1u l=0.5u
-XSN1P LN  OB1   D1 VDD sg13_hv_pmos w=1u l=0.5u
-XSN1D D1  OB1   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP1N LP  OFFS1 E1 VSS sg13_hv_nmos w=1u l=0.5u
-XSP1P LP  OB1   E1 VDD sg13_hv_pmos w=1u l=0.5u
-XSP1U E1  OFFS1 VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN0N LN  OFFS0 D0 VSS sg13_hv_nmos w=1u l=0.5u
-XSN0P LN  OB0   D0 VDD sg13_hv_pmos w=1u l=0.5u
-XSN0D D0  OB0   VSS VSS sg13_hv_nmos w=1u l=0.5u
-XSP0N LP  OFFS0 E0 VSS sg13_hv_nmos w=1u l=0.5u
-XSP0P LP  OB0   E0 VDD sg13_hv_pmos w=1u l=0.5u
-XSP0U E0  OFFS0 VDD VDD sg13_hv_pmos w=1u l=0.5u
+* magnitude steering, sinking legs to SINK or VDD, sourcing legs to SOURCE or VSS
+XSN6B SINK   OFFS6 D6 VSS sg13_hv_nmos w=1u l=0.5u
+XSN6D VDD    OB6   D6 VSS sg13_hv_nmos w=1u l=0.5u
+XSP6B SOURCE OB6   E6 VDD sg13_hv_pmos w=1u l=0.5u
+XSP6D VSS    OFFS6 E6 VDD sg13_hv_pmos w=1u l=0.5u
+XSN5B SINK   OFFS5 D5 VSS sg13_hv_nmos w=1u l=0.5u
+XSN5D VDD    OB5   D5 VSS sg13_hv_nmos w=1u l=0.5u
+XSP5B SOURCE OB5   E5 VDD sg13_hv_pmos w=1u l=0.5u
+XSP5D VSS    OFFS5 E5 VDD sg13_hv_pmos w=1u l=0.5u
+XSN4B SINK   OFFS4 D4 VSS sg13_hv_nmos w=1u l=0.5u
+XSN4D VDD    OB4   D4 VSS sg13_hv_nmos w=1u l=0.5u
+XSP4B SOURCE OB4   E4 VDD sg13_hv_pmos w=1u l=0.5u
+XSP4D VSS    OFFS4 E4 VDD sg13_hv_pmos w=1u l=0.5u
+XSN3B SINK   OFFS3 D3 VSS sg13_hv_nmos w=1u l=0.5u
+XSN3D VDD    OB3   D3 VSS sg13_hv_nmos w=1u l=0.5u
+XSP3B SOURCE OB3   E3 VDD sg13_hv_pmos w=1u l=0.5u
+XSP3D VSS    OFFS3 E3 VDD sg13_hv_pmos w=1u l=0.5u
+XSN2B SINK   OFFS2 D2 VSS sg13_hv_nmos w=1u l=0.5u
+XSN2D VDD    OB2   D2 VSS sg13_hv_nmos w=1u l=0.5u
+XSP2B SOURCE OB2   E2 VDD sg13_hv_pmos w=1u l=0.5u
+XSP2D VSS    OFFS2 E2 VDD sg13_hv_pmos w=1u l=0.5u
+XSN1B SINK   OFFS1 D1 VSS sg13_hv_nmos w=1u l=0.5u
+XSN1D VDD    OB1   D1 VSS sg13_hv_nmos w=1u l=0.5u
+XSP1B SOURCE OB1   E1 VDD sg13_hv_pmos w=1u l=0.5u
+XSP1D VSS    OFFS1 E1 VDD sg13_hv_pmos w=1u l=0.5u
+XSN0B SINK   OFFS0 D0 VSS sg13_hv_nmos w=1u l=0.5u
+XSN0D VDD    OB0   D0 VSS sg13_hv_nmos w=1u l=0.5u
+XSP0B SOURCE OB0   E0 VDD sg13_hv_pmos w=1u l=0.5u
+XSP0D VSS    OFFS0 E0 VDD sg13_hv_pmos w=1u l=0.5u
+
+* sign steering, OFFS7 high sends SOURCE to ISEL (negative offset)
+XSLN  ISEL   OB7   SINK   VSS sg13_hv_nmos w=1u l=0.5u
+XSLND VDD    OFFS7 SINK   VSS sg13_hv_nmos w=1u l=0.5u
+XSLP  ISEL   OB7   SOURCE VDD sg13_hv_pmos w=1u l=0.5u
+XSLPD VSS    OFFS7 SOURCE VDD sg13_hv_pmos w=1u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Load
