@@ -15,12 +15,12 @@ XMENN   enb    EN     VSS      VSS      sg13_hv_nmos w=0.5u l=1u
 * Input pair and mirror load
 * ----------------------------------------------------------------------------
 * Pair bodies sit on the tail to keep the tail below VDD - 0.6 V at slow_cold.
-XMI1    mirror INP    IP_TAIL  IP_TAIL  sg13_hv_pmos w=2u l=8u m=1
-XMI2    OUT    INN    IP_TAIL  IP_TAIL  sg13_hv_pmos w=2u l=8u m=1
+XMI1    mirror INP    IP_TAIL  IP_TAIL  sg13_hv_pmos w=2u l=8u
+XMI2    OUT    INN    IP_TAIL  IP_TAIL  sg13_hv_pmos w=2u l=8u
 
 * load units match the common-source units of the stage
-XML1    mirror mirror VSS      VSS      sg13_hv_nmos w=2u l=12u m=2
-XML2    OUT    mirror VSS      VSS      sg13_hv_nmos w=2u l=12u m=2
+XML1    mirror mirror VSS      VSS      sg13_hv_nmos w=4u l=12u ng=2
+XML2    OUT    mirror VSS      VSS      sg13_hv_nmos w=4u l=12u ng=2
 
 * ----------------------------------------------------------------------------
 * Compensation

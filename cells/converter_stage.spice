@@ -25,25 +25,25 @@ XQ3_4   IP_CONV IP_CONV VSS VSS   npn13G2      Nx=1 selft=0
 * Common-source device and PMOS diode
 * ----------------------------------------------------------------------------
 * NMOS unit 2u/12u at I_V/8, PMOS unit 2u/4u at I_V/16
-XMCS    cs     GATE   VSS  VSS  sg13_hv_nmos w=2u l=12u m=2
-XMCSC   pd     ncv    cs   VSS  sg13_hv_nmos w=2u l=6u m=2
-XMPD    pm     pd     VDD  VDD  sg13_hv_pmos w=2u l=4u m=4
-XMPDC   pd     pcv    pm   VDD  sg13_hv_pmos w=2u l=6u m=4
+XMCS    cs     GATE   VSS  VSS  sg13_hv_nmos w=4u l=12u ng=2
+XMCSC   pd     ncv    cs   VSS  sg13_hv_nmos w=4u l=6u ng=2
+XMPD    pm     pd     VDD  VDD  sg13_hv_pmos w=8u l=4u ng=4
+XMPDC   pd     pcv    pm   VDD  sg13_hv_pmos w=8u l=6u ng=4
 
 * ----------------------------------------------------------------------------
 * R2 branch, gain 4
 * ----------------------------------------------------------------------------
-XMPR    pr     pd     VDD  VDD  sg13_hv_pmos w=2u l=4u m=16
-XMPRC   VR2    pcv    pr   VDD  sg13_hv_pmos w=2u l=6u m=16
+XMPR    pr     pd     VDD  VDD  sg13_hv_pmos w=32u l=4u ng=16
+XMPRC   VR2    pcv    pr   VDD  sg13_hv_pmos w=32u l=6u ng=16
 XR2     VR2    VSS    VSS  rppd         w=1e-6 l=322e-6
 
 * ----------------------------------------------------------------------------
 * I_V sinks
 * ----------------------------------------------------------------------------
-XMNL    nl     GATE   VSS  VSS  sg13_hv_nmos w=2u l=12u m=8
-XMNLC   IV_LIN ncv    nl   VSS  sg13_hv_nmos w=2u l=6u m=8
-XMNO    no     GATE   VSS  VSS  sg13_hv_nmos w=2u l=12u m=1
-XMNOC   IV_OFFS ncv   no   VSS  sg13_hv_nmos w=2u l=6u m=1
+XMNL    nl     GATE   VSS  VSS  sg13_hv_nmos w=16u l=12u ng=8
+XMNLC   IV_LIN ncv    nl   VSS  sg13_hv_nmos w=16u l=6u ng=8
+XMNO    no     GATE   VSS  VSS  sg13_hv_nmos w=2u l=12u
+XMNOC   IV_OFFS ncv   no   VSS  sg13_hv_nmos w=2u l=6u
 
 * ----------------------------------------------------------------------------
 * Cascode bias

@@ -16,21 +16,38 @@ XMN1  source_n FINE_V  VSS      VSS sg13_hv_nmos w={1e-6*lin_cmp_v} l=20u ng={li
 XMN2  sense    FINE_VC source_n VSS sg13_hv_nmos w={1e-6*lin_cmp_v} l=4u ng={lin_cmp_v}
 
 * hysteresis
-* The leg adds about 0.5 % to the u_P side while SEL is low, so a rising
-* temperature sweep switches at exactly theta and a falling one 0.5 % above.
-* Its length follows lin_cmp_p to hold that fraction for any count. The leg
-* is steered to VSS rather than cut, so its drain never floats.
-XMH1  hyst     FINE_P  VDD      VDD sg13_hv_pmos w=0.3u l={1.6e-3/lin_cmp_p}
-XMH2  source_p SEL     hyst     VDD sg13_hv_pmos w=0.5u l=0.5u
-XMH3  VSS      SELB    hyst     VDD sg13_hv_pmos w=0.5u l=0.5u
+* A stack of ten fine units adds u_P/10 to the P side while SEL is low, which
+* is 1/(10 lin_cmp_p) of the threshold (0.53 % at 19 units), so a rising sweep
+* switches at theta and a falling one that much above.
+XMH1  h1       FINE_P  VDD      VDD sg13_hv_pmos w=1u l=20u
+XMH2  h2       FINE_P  h1       VDD sg13_hv_pmos w=1u l=20u
+XMH3  h3       FINE_P  h2       VDD sg13_hv_pmos w=1u l=20u
+XMH4  h4       FINE_P  h3       VDD sg13_hv_pmos w=1u l=20u
+XMH5  h5       FINE_P  h4       VDD sg13_hv_pmos w=1u l=20u
+XMH6  h6       FINE_P  h5       VDD sg13_hv_pmos w=1u l=20u
+XMH7  h7       FINE_P  h6       VDD sg13_hv_pmos w=1u l=20u
+XMH8  h8       FINE_P  h7       VDD sg13_hv_pmos w=1u l=20u
+XMH9  h9       FINE_P  h8       VDD sg13_hv_pmos w=1u l=20u
+XMH10 hyst     FINE_P  h9       VDD sg13_hv_pmos w=1u l=20u
+
+* The idle leg is steered into dump_p rather than cut or grounded, so hyst
+* stays at the potential of source_p and no charge is kicked into sense when
+* SEL changes. dump_p is a replica of one comparator P leg, unit and
+* cascode, drained to VSS. It always carries a unit, because a dump node
+* left without current in one state keeps Newton from converging.
+XMHS  source_p SEL     hyst     VDD sg13_hv_pmos w=0.5u l=0.5u
+XMHI  dump_p   SELB    hyst     VDD sg13_hv_pmos w=0.5u l=0.5u
+XMHB  dump_p   FINE_P  VDD      VDD sg13_hv_pmos w=1u   l=20u
+XMHD  VSS      FINE_PC dump_p   VDD sg13_hv_pmos w=1u   l=4u
 
 * ----------------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------------
 
-* The load is a fixed u_P copy, so the stage draws no more than that at the trip point.
+* The load is a fixed copy of 4 u_P, so the stage draws no more than that at
+* the trip point.
 XMG1  gain     sense   VSS      VSS sg13_hv_nmos w=1u l=1u
-XMG2  gain     FINE_P  VDD      VDD sg13_hv_pmos w=16u l=20u ng=16
+XMG2  gain     FINE_P  VDD      VDD sg13_hv_pmos w=4u l=20u ng=4
 
 * ----------------------------------------------------------------------------
 * Schmitt trigger
@@ -56,20 +73,12 @@ XMO4  SELB     SEL     VSS      VSS sg13_hv_nmos w=0.5u l=0.5u
 * MIM capacitors on the comparison, gain and trigger nodes. The gain stage
 * and the Schmitt trigger otherwise regenerate on 2 fF, which stalls the
 * transient time step, and the filter also rides out short disturbances of
-* sense. The gain node slews 1 V in about 0.4 us on its u_P load.
+* sense. The gain node slews 1 V in about 1.6 us on its 4 u_P load.
 XCS   sense    VSS     cap_cmim w=7e-6 l=7e-6
 XCG   gain     VSS     cap_cmim w=8e-6 l=8e-6
 XCT   trigger  VSS     cap_cmim w=7e-6 l=7e-6
 XCU   upper    VDD     cap_cmim w=7e-6 l=7e-6
 XCL   lower    VSS     cap_cmim w=7e-6 l=7e-6
-
-* wire loads, SEL and SELB run to the multiplexer
-CWS   SEL      VSS     10f
-CWSB  SELB     VSS     10f
-
-* The hysteresis node needs its wire load as well. With no charge on it the
-* transient does not converge once the trigger starts to regenerate.
-CWH   hyst     VSS     5f
 
 * ----------------------------------------------------------------------------
 * Power-down

@@ -26,8 +26,8 @@ XMS8 COLD SEL  dump VDD sg13_hv_pmos w=4u l=0.5u
 * ----------------------------------------------------------------------------
 
 * Same structure as the output mirror input, so the idle line sits near V(ISEL)
-XMD1 dump_source dump         VDD         VDD sg13_hv_pmos w=16u l=32u ng=4
-XMD2 dump        dump_cascode dump_source VDD sg13_hv_pmos w=16u l=8u ng=4
+XMD1 dump_source dump         VDD         VDD sg13_hv_pmos w=24u l=16u ng=4
+XMD2 dump        dump_cascode dump_source VDD sg13_hv_pmos w=24u l=4u ng=4
 
 * cascode gate one NMOS VGS below the dump node
 XMD3 VDD         dump         dump_cascode VSS sg13_hv_nmos w=8u   l=2u

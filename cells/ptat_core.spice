@@ -100,26 +100,26 @@ XR1     r1     q2     VSS  rppd         w=1e-6 l=53e-6
 * NMOS pair, cascoded
 * ----------------------------------------------------------------------------
 * Q1 side is the NMOS diode, Q2 side the PMOS diode
-XMN1C   ngate  ncasc  n1   VSS  sg13_hv_nmos w=4u l=2u m=2
-XMN1    n1     ngate  q1   VSS  sg13_hv_nmos w=8u l=8u m=4
-XMN2C   pgate  ncasc  n2   VSS  sg13_hv_nmos w=4u l=2u m=2
-XMN2    n2     ngate  r1   VSS  sg13_hv_nmos w=8u l=8u m=4
+XMN1C   ngate  ncasc  n1   VSS  sg13_hv_nmos w=8u l=2u ng=2
+XMN1    n1     ngate  q1   VSS  sg13_hv_nmos w=32u l=8u ng=4
+XMN2C   pgate  ncasc  n2   VSS  sg13_hv_nmos w=8u l=2u ng=2
+XMN2    n2     ngate  r1   VSS  sg13_hv_nmos w=32u l=8u ng=4
 
 * ----------------------------------------------------------------------------
 * PMOS mirror, cascoded
 * ----------------------------------------------------------------------------
 * unit 2u/4u at I_P/8
-XMP1    p1     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=8
-XMP1C   ngate  pcasc  p1   VDD  sg13_hv_pmos w=2u l=2u m=8
-XMP2    p2     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=8
-XMP2C   pgate  pcasc  p2   VDD  sg13_hv_pmos w=2u l=2u m=8
+XMP1    p1     pgate  VDD  VDD  sg13_hv_pmos w=16u l=4u ng=8
+XMP1C   ngate  pcasc  p1   VDD  sg13_hv_pmos w=16u l=2u ng=8
+XMP2    p2     pgate  VDD  VDD  sg13_hv_pmos w=16u l=4u ng=8
+XMP2C   pgate  pcasc  p2   VDD  sg13_hv_pmos w=16u l=2u ng=8
 
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
 * ncasc sits one long-device VGS above a replica of q1 (QB at 0.5 uA per unit)
-XMPB    pb     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=1
-XMPBC   ncasc  pcasc  pb   VDD  sg13_hv_pmos w=2u l=2u m=1
+XMPB    pb     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u
+XMPBC   ncasc  pcasc  pb   VDD  sg13_hv_pmos w=2u l=2u
 XMNB    ncasc  ncasc  qb   VSS  sg13_hv_nmos w=1u   l=20u
 XQB1    qb     qb     VSS  VSS  npn13G2      Nx=1 selft=0
 XQB2    qb     qb     VSS  VSS  npn13G2      Nx=1 selft=0
@@ -173,13 +173,13 @@ CW5     ngate  VSS    10f
 * ----------------------------------------------------------------------------
 * PTAT outputs
 * ----------------------------------------------------------------------------
-XMOC    oc     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=8
-XMOCC   IP_CONV pcasc oc   VDD  sg13_hv_pmos w=2u l=2u m=8
-XMOT    ot     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=8
-XMOTC   IP_TAIL pcasc ot   VDD  sg13_hv_pmos w=2u l=2u m=8
-XMOL    ol     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=8
-XMOLC   IP_LIN pcasc  ol   VDD  sg13_hv_pmos w=2u l=2u m=8
-XMOO    oo     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u m=1
-XMOOC   IP_OFFS pcasc oo   VDD  sg13_hv_pmos w=2u l=2u m=1
+XMOC    oc     pgate  VDD  VDD  sg13_hv_pmos w=16u l=4u ng=8
+XMOCC   IP_CONV pcasc oc   VDD  sg13_hv_pmos w=16u l=2u ng=8
+XMOT    ot     pgate  VDD  VDD  sg13_hv_pmos w=16u l=4u ng=8
+XMOTC   IP_TAIL pcasc ot   VDD  sg13_hv_pmos w=16u l=2u ng=8
+XMOL    ol     pgate  VDD  VDD  sg13_hv_pmos w=16u l=4u ng=8
+XMOLC   IP_LIN pcasc  ol   VDD  sg13_hv_pmos w=16u l=2u ng=8
+XMOO    oo     pgate  VDD  VDD  sg13_hv_pmos w=2u l=4u
+XMOOC   IP_OFFS pcasc oo   VDD  sg13_hv_pmos w=2u l=2u
 
 .ends ptat_core
