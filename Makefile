@@ -8,7 +8,7 @@ CONFIG  := signoff/pectherm.toml
 CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup transfer bench test pytest signoff fit plots lock clean
+.PHONY: all setup transfer bench test pytest signoff fit plots crossings lock clean
 
 all: transfer
 
@@ -41,12 +41,28 @@ fit: setup
 	$(PYTHON) -m pectherm.fit cells/line_fit_table.csv --out cells/line_params.spice \
 	    --wrdata build/signoff/pectherm.sim.fit_table/spec/fit_table/tt/fit_table.dat
 
+# Channel power-ups at the crossing corners, outside CI
+crossings: setup
+	$(PYTHON) -m pectherm.crossings > build/crossings.txt; status=$$?; cat build/crossings.txt; exit $$status
+
 plots: setup
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) transfer --corner $$corner && \
 	    signoff sim $(CONFIG) trim --corner $$corner || exit 1; \
 	done
 	$(PYTHON) -m pectherm.plots
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout
+
+# Linearizer cells into build/layout, and the picture doc/layout.png
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/linearizer.tcl </dev/null
+	klayout -zz -r layout/render.py
 
 # ----------------------------------------------------------------------------
 # Tests

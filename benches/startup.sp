@@ -17,8 +17,8 @@
 * so one deck serves every case.
 Vdd  vdd 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 Rtie vdd en {1k + pulsed*1G}
-Ven  ens 0 pwl(0 0 100u 0 100.02u {vdd} 300u {vdd} 300.02u 0 400u 0 400.02u {vdd}
-+              420u {vdd} 420.02u 0 421u 0 421.02u {vdd})
+Ven  ens 0 pwl(0 0 20u 0 20.02u {vdd} 60u {vdd} 60.02u 0 80u 0 80.02u {vdd}
++              100u {vdd} 100.02u 0 101u 0 101.02u {vdd})
 Ren  ens en {1G - pulsed*(1G - 1k)}
 Rg7  vdd g7 1k
 
@@ -31,15 +31,16 @@ Btemp tempc 0 v = temper
 .control
 * Each case is its own transient. Run together in one circuit, the channels
 * forced each other's time steps and the comparator stalled the run. The
-* 20 ns step limit keeps the fast ramp at ff and -40 C from stalling.
+* 20 ns step limit keeps the fast ramp at ff and -40 C from stalling, and
+* the 1 ms ramp there, which stalls at 50 and 100 ns near VDD = 1.6 V.
 define ptat(q1, q2, temp) (q1 - q2) / (8.617333e-5 * (temp + 273.15) * ln(8))
 
 alterparam pulsed=1
 reset
-tran 50n 500u 0 20n
+tran 50n 160u 0 20n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
-meas tran pulse_first find ratio at=250u
-meas tran pulse_end find ratio at=490u
+meas tran pulse_first find ratio at=58u
+meas tran pulse_end find ratio at=155u
 echo "ptat_ratio = $&pulse_first"
 echo "ptat_ratio = $&pulse_end"
 destroy all
@@ -54,9 +55,9 @@ destroy all
 
 alterparam ramp=1m
 reset
-tran 200n 1.2m 0 20n
+tran 200n 1.06m 0 20n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
-meas tran slow_end find ratio at=1.19m
+meas tran slow_end find ratio at=1.055m
 echo "ptat_ratio = $&slow_end"
 .endc
 .end

@@ -3,10 +3,12 @@
 # ============================================================================
 """Command testbench of the trim rows, run by signoff for each corner and sample.
 
-The first ngspice run takes the trim readings. pectherm.trim turns them into
-codes, and further runs on the same header and netlist sweep the trimmed
-channel over temperature and supply and read OUT on both sides of every
-binary carry of GAIN and OFFS. Each reading is taken from a settled transient,
+The first ngspice runs take the trim readings: the nominal codes, which give
+the sign of OFFS, then an OFFS code of that sign. pectherm.trim turns them
+into codes, a read-back at the chosen codes may move OFFS by one, and further
+runs on the same header and netlist sweep the trimmed channel over
+temperature and supply and read OUT on both sides of every binary carry of
+GAIN and OFFS. Each reading is taken from a settled transient,
 because the channel has no DC operating point that ngspice finds from zero.
 """
 
@@ -17,13 +19,13 @@ import sys
 import numpy as np
 
 from pectherm import trim
+from pectherm.channel import Setting, power_up, sweep
 from pectherm.measure import MeasureError
 from pectherm.spice import includes, run
 
 SWEEP = (-40.0, 125.0, 15.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 STEP_TEMP = 125.0
-OFFS_READ = 32
 VOLTS_PER_C = trim.TARGET_SLOPE
 
 
@@ -99,14 +101,6 @@ def pins(gain, offs):
 PIN_NAMES = [f"g{bit}" for bit in range(7, -1, -1)] + [f"o{bit}" for bit in range(7, -1, -1)]
 
 
-def static_pins(gain, offs):
-    """Code pins held at the supply parameter, through 1 kOhm."""
-    lines = []
-    for name, level in zip(PIN_NAMES, pins(gain, offs)):
-        lines += [f"V{name} {name}s 0 {{supply*{level}}}", f"R{name} {name}s {name} 1k"]
-    return lines
-
-
 def stepped_pins(settings, supply, start, dwell):
     """Code pins that walk through settings, one every dwell seconds."""
     lines = []
@@ -137,17 +131,19 @@ def settled(label, start, stop):
             f"echo \"reading {label} $&out_v\""]
 
 
-def sweep_control(name, temps):
-    """One settled power-up per temperature."""
-    control = [f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t",
-               "  tran 100n 50u 0 50n"]
-    control += ["  " + line for line in settled(f"{name}_$t", 45e-6, 50e-6)]
-    return control + ["  destroy all", "end"]
+def trim_points_run(name, corner_vdd, gain, offs):
+    """OUT from one settled power-up at each trim temperature, with static codes."""
+    setting = Setting(corner_vdd, gain, offs)
+    return [trim.Reading(temp, offs, power_up(f"trim_{name}_{temp:g}", temp, setting).out)
+            for temp in trim.TRIM_TEMPS]
 
 
 def readings_run(corner_vdd):
-    """Nominal codes, then OFFS at the reading code, at both trim temperatures."""
-    settings = [("nominal", trim.GAIN_NOMINAL, 0), ("other", trim.GAIN_NOMINAL, OFFS_READ)]
+    """Nominal codes, which give the sign, then nominal and OFFS of that sign, at both trim temperatures."""
+    first = trim_points_run("sign", corner_vdd, trim.GAIN_NOMINAL, 0)
+    code = trim.reading_code({reading.temp_c: reading.volts for reading in first})
+
+    settings = [("nominal", trim.GAIN_NOMINAL, 0), ("other", trim.GAIN_NOMINAL, code)]
     control = [f"foreach t {' '.join(f'{t:g}' for t in trim.TRIM_TEMPS)}", "  option temp=$t",
                "  tran 100n 80u 0 50n"]
     control += ["  " + line for line in settled("nominal_$t", 45e-6, 50e-6) + settled("other_$t", 75e-6, 80e-6)]
@@ -157,25 +153,29 @@ def readings_run(corner_vdd):
     readings = []
     for temp in trim.TRIM_TEMPS:
         readings.append(trim.Reading(temp, 0, values[f"nominal_{temp:g}"]))
-        readings.append(trim.Reading(temp, OFFS_READ, values[f"other_{temp:g}"]))
+        readings.append(trim.Reading(temp, code, values[f"other_{temp:g}"]))
     return readings
 
 
+def readback_run(solution, corner_vdd):
+    """OUT at the chosen codes at both trim temperatures."""
+    return trim_points_run("readback", corner_vdd, solution.gain, solution.offs)
+
+
 def sweeps_run(solution, corner_vdd):
-    """The trimmed channel at every supply, and the untrimmed one, over temperature."""
+    """The trimmed channel at every supply, and the untrimmed one, over temperature.
+
+    Each sweep is a power-up at each end with Newton steps and a DC sweep
+    between them (pectherm.channel).
+    """
     temps = np.arange(*SWEEP)
     temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
-    control = []
+    sweeps = {}
     for supply in sorted(set(SUPPLIES) | {corner_vdd}):
-        control += [f"alterparam supply={supply}", "reset"] + sweep_control(f"s{supply:g}", temps)
-    values = parse_readings(run("trim_sweep", deck("pectherm trimmed channel", corner_vdd,
-                                                   static_pins(solution.gain, solution.offs), control)))
-    nominal = parse_readings(run("trim_nominal", deck("pectherm untrimmed channel", corner_vdd,
-                                                      static_pins(trim.GAIN_NOMINAL, 0),
-                                                      sweep_control("n", temps))))
-    sweeps = {supply: np.array([values[f"s{supply:g}_{t:g}"] for t in temps])
-              for supply in sorted(set(SUPPLIES) | {corner_vdd})}
-    return temps, sweeps, np.array([nominal[f"n_{t:g}"] for t in temps])
+        states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs))
+        sweeps[supply] = np.array([state.out for state in states])
+    nominal, _ = sweep("nominal", temps, Setting(corner_vdd))
+    return temps, sweeps, np.array([state.out for state in nominal])
 
 
 def steps_run(solution, corner_vdd):
@@ -236,6 +236,9 @@ def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         solution = trim.solve(readings_run(corner_vdd))
+        readback = readback_run(solution, corner_vdd)
+        chosen = solution.offs
+        solution = trim.corrected(solution, readback)
         temps, sweeps, nominal = sweeps_run(solution, corner_vdd)
         values = steps_run(solution, corner_vdd)
         gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
@@ -247,6 +250,8 @@ def main():
             (values["gain_0"], values["gain_128"], values[f"gain_{trim.GAIN_MAX}"]),
             (values[f"offs_{-trim.OFFS_MAX}"], values["gain_128"], values[f"offs_{trim.OFFS_MAX}"]))
         figures = {
+            "readback_error_c": trim.readback_error_c(readback),
+            "offs_correction": solution.offs - chosen,
             "error_before_c": error_c(temps, nominal),
             "error_c": error_c(temps, sweeps[corner_vdd]),
             "supply_shift_c": supply_shift_c(sweeps),
@@ -260,6 +265,9 @@ def main():
     print(f"gain_code = {solution.gain}")
     print(f"offs_code = {solution.offs}")
     print(f"unit_mv = {solution.unit_v * 1e3:.4f}")
+    for name, unit in (("unit_positive_mv", solution.unit_positive), ("unit_negative_mv", solution.unit_negative)):
+        if unit is not None:
+            print(f"{name} = {unit * 1e3:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

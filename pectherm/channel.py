@@ -1,0 +1,322 @@
+# ============================================================================
+# channel.py   Channel states: one power-up, then Newton steps
+# ============================================================================
+"""The whole channel powered up once and moved in temperature by Newton.
+
+ngspice finds no operating point of the channel from zero, and its fallbacks
+(gmin and source stepping, the transient operating point) can land on a dead
+core or a half-switched comparator. A walk therefore powers the channel up
+in one transient, writes its node voltages, and reaches every further
+temperature by Newton from the nodesets of the last accepted state. A step
+that needs a fallback, or that lands on a state whose comparator is not
+decided or whose core does not run, is refused, and that temperature is
+powered up in its own transient instead.
+"""
+
+import math
+import os
+import subprocess
+from dataclasses import dataclass, field
+
+from pectherm import trim
+from pectherm.measure import MeasureError
+from pectherm.spice import FALLBACKS, includes, nodesets
+
+BOLTZMANN_EV = 8.617333e-5
+PTAT_RATIO = (0.9, 1.2)         # delta-VBE over kT/q ln 8 of a running core
+SEL_MARGIN = 0.05               # SEL within this of a rail, in volts
+GAIN_MARGIN = 0.3               # gain node within this of a rail
+SENSE_SPLIT = 0.9               # sense below this in the cold state, above in the hot
+
+PROBES = {
+    "out":   "v(out)",
+    "sel":   "v(xdut.sel)",
+    "gain":  "v(xdut.xlin.xcompare.gain)",
+    "sense": "v(xdut.xlin.xcompare.sense)",
+    "q1":    "v(xdut.xcore.q1)",
+    "q2":    "v(xdut.xcore.q2)",
+}
+
+PIN_NAMES = [f"g{bit}" for bit in range(7, -1, -1)] + [f"o{bit}" for bit in range(7, -1, -1)]
+
+
+@dataclass
+class State:
+    temp: float
+    values: dict
+    nodes: str                  # wrnodev file of this state
+    powered_up: bool = False    # from its own transient, not from Newton
+    notes: list = field(default_factory=list)
+
+    @property
+    def out(self):
+        return self.values["out"]
+
+    @property
+    def sel(self):
+        return self.values["sel"]
+
+
+@dataclass(frozen=True)
+class Setting:
+    supply: float
+    gain: int = trim.GAIN_NOMINAL
+    offs: int = 0
+
+    def pins(self):
+        value = (self.gain << 8) | trim.offs_pins(self.offs)
+        return [(value >> bit) & 1 for bit in range(15, -1, -1)]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def code_lines(setting):
+    lines = []
+    for name, level in zip(PIN_NAMES, setting.pins()):
+        lines += [f"V{name} {name}s 0 {{supply*{level}}}", f"R{name} {name}s {name} 1k"]
+    return lines
+
+
+def channel_deck(title, setting, sources, extra, control):
+    lines = [f"* {title}"] + includes() + [f".param supply = {setting.supply:g}"] + sources
+    lines += ["Ren ens en 1k",
+              "xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm",
+              "Cload out 0 5p"]
+    lines += code_lines(setting) + extra + [".control"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def anchored(path):
+    """Nodeset lines of a wrnodev file, each node first given a 1 POhm resistor.
+
+    ngspice ignores a nodeset on a node that only the kit's compiled MOS
+    models connect, because those devices are made after the nodesets are
+    read; the resistor makes the node exist in time.
+    """
+    lines = nodesets(path)
+    names = [line[len(".nodeset v("):line.index(")")] for line in lines]
+    return [f"Rnodeset{index} {name} 0 1e15" for index, name in enumerate(names)] + lines
+
+
+def echo_probes(label, reader):
+    lines = []
+    for name, probe in PROBES.items():
+        lines += reader(name, probe) + [f"echo \"reading {label} {name} $&r_{name}\""]
+    return lines
+
+
+def averaged(start, stop):
+    return lambda name, probe: [f"meas tran r_{name} avg {probe} from={start:.9g} to={stop:.9g}"]
+
+
+def at_point(name, probe):
+    return [f"let r_{name} = {probe}"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def folder():
+    return os.environ["SIGNOFF_DIR"]
+
+
+def attempt(name, text, timeout=900):
+    """Run one deck; returns the exit code and the log, raising only on a time-out."""
+    path = os.path.join(folder(), name)
+    with open(path + ".sp", "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder(),
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice timed out after {timeout} s") from None
+    log = result.stdout + result.stderr
+    with open(path + ".log", "w") as handle:
+        handle.write(log)
+    return result.returncode, log
+
+
+def readings(log, label):
+    values = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "reading" and fields[1] == label:
+            try:
+                values[fields[2]] = float(fields[3])
+            except ValueError:
+                raise MeasureError(f"unreadable line: {line}") from None
+    return values
+
+
+def ptat_ratio(values, temp):
+    thermal = BOLTZMANN_EV * (temp + 273.15) * math.log(8)
+    return (values["q1"] - values["q2"]) / thermal
+
+
+def judge(values, temp, supply):
+    """Reasons why a state is not a running, decided channel; empty if it is."""
+    missing = [name for name in PROBES if name not in values]
+    if missing:
+        return [f"no reading of {', '.join(missing)}"]
+    if not all(math.isfinite(value) for value in values.values()):
+        return ["reading that is not finite"]
+    reasons = []
+    low, high = PTAT_RATIO
+    ratio = ptat_ratio(values, temp)
+    if not low < ratio < high:
+        reasons.append(f"core delta-VBE ratio {ratio:.3f}")
+    cold = (values["sel"] > supply - SEL_MARGIN and values["gain"] > supply - GAIN_MARGIN
+            and values["sense"] < SENSE_SPLIT)
+    hot = (values["sel"] < SEL_MARGIN and values["gain"] < GAIN_MARGIN
+           and values["sense"] > SENSE_SPLIT)
+    if not (cold or hot):
+        reasons.append(f"comparator undecided (sense {values['sense']:.3f}, gain {values['gain']:.3f},"
+                       f" SEL {values['sel']:.3f} V)")
+    if not 0.0 < values["out"] < supply:
+        reasons.append(f"OUT at {values['out']:.3f} V")
+    return reasons
+
+
+def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
+    """A settled power-up at one temperature; its figures are always accepted.
+
+    A power-up whose time step collapses is run again with a smaller step
+    limit, because the comparator's regeneration stalls some of them.
+    """
+    nodes = os.path.join(folder(), name + ".ic")
+    sources = ["Vdd vdd 0 pwl(0 0 10u {supply})", "Ven ens 0 pwl(0 0 12u 0 12.02u {supply})"]
+    for attempt_index, max_step in enumerate(max_steps):
+        label = name if attempt_index == 0 else f"{name}_{max_step}"
+        control = [f"option temp={temp:g}", f"tran 100n 50u 0 {max_step}"]
+        control += echo_probes("settled", averaged(45e-6, 50e-6)) + [f"wrnodev {nodes}"]
+        code, log = attempt(label, channel_deck("pectherm power-up", setting, sources, [], control))
+        lowered = log.lower()
+        if "too small" in lowered:
+            continue
+        if code != 0 or "error" in lowered:
+            break
+        values = readings(log, "settled")
+        if len(values) != len(PROBES):
+            raise MeasureError(f"power-up {label}: readings missing")
+        return State(temp, values, nodes, powered_up=True, notes=judge(values, temp, setting.supply))
+    raise MeasureError(f"power-up {name} failed; see {label}.log")
+
+
+def newton(name, start, temp, setting):
+    """The state at temp by Newton from start's nodesets, or None if refused."""
+    nodes = os.path.join(folder(), name + ".ic")
+    sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
+    # Newton only: no gmin or source stepping and no transient operating
+    # point, so a refused step fails in seconds
+    control = ["optran 1 0 0 0 0 0", f"option temp={temp:g}", "op"]
+    control += echo_probes("point", at_point) + [f"wrnodev {nodes}"]
+    code, log = attempt(name, channel_deck("pectherm Newton step", setting, sources,
+                                           nodesets(start.nodes), control), timeout=300)
+    lowered = log.lower()
+    if code != 0 or "error" in lowered or any(note in lowered for note in FALLBACKS):
+        return None
+    values = readings(log, "point")
+    if judge(values, temp, setting.supply):
+        return None
+    return State(temp, values, nodes)
+
+
+def reach(name, start, temp, setting, halvings=3):
+    """Newton from start to temp, halving the step where Newton is refused."""
+    state = newton(name, start, temp, setting)
+    if state is not None or halvings == 0:
+        return state
+    middle = reach(name + "h", start, 0.5 * (start.temp + temp), setting, halvings - 1)
+    if middle is None:
+        return None
+    return reach(name + "r", middle, temp, setting, halvings - 1)
+
+
+def step(name, start, temp, setting):
+    """Newton steps from start, or a power-up at temp where they are refused."""
+    state = reach(name, start, temp, setting)
+    return state if state is not None else power_up(name + "_up", temp, setting)
+
+
+def newton_walk(name, start, temps, setting):
+    """Newton states at temps in order, each from the one before, up to the first refusal."""
+    states = []
+    for index, temp in enumerate(temps):
+        state = reach(f"{name}_{index:02d}", start, temp, setting, halvings=1)
+        if state is None:
+            break
+        states.append(state)
+        start = state
+    return states
+
+
+def dc_sweep(name, start, stop, step_c, setting):
+    """States of a DC temperature sweep from start towards stop, by Newton alone.
+
+    The sweep ends at the first point that Newton does not reach, which on
+    the way down from the hot side is where the hot state ends. Points that
+    are not a running, decided channel are left out.
+    """
+    data = os.path.join(folder(), name + ".dat")
+    sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
+    step_c = -abs(step_c) if stop < start.temp else abs(step_c)
+    control = ["optran 1 0 0 0 0 0", f"dc temp {start.temp:g} {stop:g} {step_c:g}"]
+    control += [f"let r_{key} = {probe}" for key, probe in PROBES.items()]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                f"wrdata {data} " + " ".join(f"r_{key}" for key in PROBES)]
+    code, log = attempt(name, channel_deck("pectherm DC sweep", setting, sources,
+                                           anchored(start.nodes), control), timeout=600)
+    if not os.path.exists(data):
+        if "simulation(s) aborted" in log:
+            return []
+        raise MeasureError(f"DC sweep {name} wrote no data; see {name}.log")
+    states = []
+    with open(data) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    for row in rows[1:]:
+        try:
+            numbers = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError(f"{name}.dat: unreadable row {row}") from None
+        temp, values = numbers[0], dict(zip(PROBES, numbers[1:]))
+        if not judge(values, temp, setting.supply):
+            states.append(State(temp, values, ""))
+    return states
+
+
+def is_cold(state, supply):
+    return state.sel > 0.5 * supply
+
+
+def sweep(name, temps, setting):
+    """States of a rising temperature sweep at temps (ascending).
+
+    The cold segment is walked up by Newton from a power-up at the lowest
+    temperature until Newton is refused or the comparator has switched. The
+    rest comes from a DC sweep in 1 degC steps down from a power-up at the
+    highest temperature, which holds the hot state down to where it ends.
+    Below that, or where the sweep does not start, Newton steps go on from
+    the last state with nodes, and a temperature they do not reach is
+    powered up on its own.
+    """
+    temps = list(temps)
+    first = power_up(f"{name}_cold", temps[0], setting)
+    states = [first] + newton_walk(f"{name}_up", first, temps[1:], setting)
+    if len(states) == len(temps):
+        return states, None
+    rest = temps[len(states):]
+    hot = power_up(f"{name}_hot", rest[-1], setting)
+    swept = {round(state.temp, 6): state for state in dc_sweep(f"{name}_down", hot, rest[0], 1.0, setting)
+             if not is_cold(state, setting.supply)}
+
+    # where the DC sweep ends early, Newton steps or power-ups go on down
+    down, anchor = [hot], hot
+    for index, temp in enumerate(rest[-2::-1]):
+        found = swept.get(round(temp, 6))
+        if found is None:
+            found = anchor = step(f"{name}_fill_{index:02d}", anchor, temp, setting)
+        down.append(found)
+    return states + down[::-1], hot

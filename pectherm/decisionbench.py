@@ -1,0 +1,70 @@
+# ============================================================================
+# decisionbench.py   Enable at and above the segment change
+# ============================================================================
+"""Command testbench of the comparator's decision after EN, run by signoff.
+
+The segment change of a rising sweep is found as the step bench finds it.
+EN then rises at that temperature and 2, 5 and 10 degC above it, where the
+comparison current is smallest. At each the output must settle within the
+enable time and SEL may change at most once.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from pectherm import measure
+from pectherm.channel import Setting, attempt, channel_deck
+from pectherm.measure import MeasureError
+from pectherm.sweepbench import segment_change
+
+ABOVE = (0.0, 2.0, 5.0, 10.0)
+EN_RISE = 10e-6
+STOP = 80e-6
+
+
+def enable_run(name, temp, setting):
+    data = os.path.join(os.environ["SIGNOFF_DIR"], name + ".dat")
+    sources = ["Vdd vdd 0 {supply}", f"Ven ens 0 pwl(0 0 {EN_RISE:.9g} 0 {EN_RISE + 20e-9:.9g} {{supply}})"]
+    control = [f"option temp={temp:g}", f"tran 20n {STOP:.9g} 0 20n",
+               "let out = v(out)", "let sel = v(xdut.sel)", "let en = v(en)",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} out sel en"]
+    code, log = attempt(name, channel_deck("pectherm enable at the segment change", setting,
+                                           sources, [], control))
+    lowered = log.lower()
+    if code != 0 or "error" in lowered or "too small" in lowered:
+        raise MeasureError(f"{name} failed; see {name}.log")
+    return measure.read_wrdata(data)
+
+
+def main():
+    setting = Setting(float(os.environ["SIGNOFF_VDD"]))
+    figures = {}
+    try:
+        low, high, _ = segment_change(setting)
+        switch = 0.5 * (low.temp + high.temp)
+        figures["switch_c"] = switch
+        settles, changes = [], []
+        for offset in ABOVE:
+            data = enable_run(f"enable_{offset:g}", switch + offset, setting)
+            time = measure.column(data, "time")
+            start = measure.crossing_time(time, measure.column(data, "en"), 0.5 * setting.supply)
+            settle = measure.settle_time(time, measure.column(data, "out"), start) * 1e6
+            count = measure.count_switches(measure.column(data, "sel"), setting.supply)
+            figures[f"settle_us_{offset:g}"] = settle
+            figures[f"sel_changes_{offset:g}"] = count
+            settles.append(settle)
+            changes.append(count)
+        figures["settle_us"] = float(np.max(settles))
+        figures["sel_changes"] = int(np.max(changes))
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"decision bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
