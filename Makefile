@@ -73,8 +73,12 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG)
+# Both configurations run, and the target fails if either fails
+signoff: setup layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/linearizer.toml || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -6,9 +6,9 @@
 pectherm design notes
 ======================
 
-Each note records a failure met while the first cut of the channel was
-designed, with its cause and the fix that is now in the cells. Figures are
-from schematic simulations at the corner named.
+Each note records a failure met while the channel was designed, with its
+cause and the fix that is now in the cells or benches. Figures are from
+schematic simulations at the corner named, unless a note says extracted.
 
 1 Changes to the plan
 =====================
@@ -34,6 +34,15 @@ cells were written.
      - The currents are read where the linearizer receives them, so the
        export mirrors' ratios are inside the fit. The ratios x = I_V/I_P and
        y = V/(2·R_L·I_P) are the same as the plan's voltage form.
+   * - Temperature sweeps are Newton steps and a DC sweep from settled
+       power-ups, not one ``.dc temp`` from zero.
+     - ngspice finds no operating point of the channel from zero. The
+       sweeps follow a rising temperature, so the segment change is the
+       comparator's rising trip.
+   * - A decision bench and two rows of the project's own
+       (comparator_decision, hysteresis_hold).
+     - They show that the filtered comparator decides inside the enable
+       time and that SEL holds, at the segment change and above it.
 
 2 Failures
 ==========
@@ -51,11 +60,12 @@ Each failure below is given with its cause and its fix.
      - In ngspice the kit's mismatch formula never sees the ``m`` of an
        instance, so copies made with ``m`` share one draw the size of a
        single unit.
-     - Matched legs of the linearizer are one device with
-       ``w = count × unit width`` and ``ng = count``. Over 24 seeds a
-       46-unit leg pair then differed by 0.12 % (σ) against 0.52 % with
-       ``m``. The core, converter and output mirror still use ``m`` on
-       devices whose matching is not budgeted.
+     - Matched devices are one device with ``w = count × unit width`` and
+       ``ng = count`` in every block, or repeated instances in the output
+       mirror's main legs. Over 24 seeds a 46-unit leg pair then differed by
+       0.12 % (σ) against 0.52 % with ``m``. Only the output mirror's
+       cascodes and its VCP sink keep ``m``, because their mismatch only
+       moves a drain voltage.
    * - Core stuck off at slow_cold, −40 °C.
      - The start-up released when the NMOS gate rose, while the NMOS
        cascode bias, fed from the PMOS mirror, still had no current.
@@ -129,16 +139,68 @@ Each failure below is given with its cause and its fix.
        voltages as nodesets, and starts the AC analysis by Newton from them.
        A run whose operating point needed a fallback is refused. Margins at
        tt are 65.8 to 70.2°.
-   * - The channel has no DC operating point that ngspice finds from zero
-       (open).
+   * - The channel has no DC operating point that ngspice finds from zero,
+       and one power-up per temperature made CI take 32 to 58 minutes.
      - Gmin and source stepping fail, and the transient fallback with the
-       supplies applied at once stalls at −40 °C. A DC temperature sweep from
-       nodesets of a settled power-up runs by Newton except within about
-       2 °C of the switch-over, where the comparator's gain makes Newton fail
-       and the fallback lands on other solutions.
-     - Open. The transfer, step, fit-table and trim benches still read every
-       temperature from its own settled power-up, which keeps their figures
-       but costs most of the run time.
+       supplies applied at once stalls at −40 °C.
+     - Each sweep powers up once at each end. Newton steps walk the cold
+       side up from the settled state, a DC sweep in 1 °C steps brings the
+       hot side down, and any temperature that neither reaches is powered
+       up. The transfer bench at tt takes 1.0 min instead of about 9.
+   * - Newton from nodesets failed even at the temperature of the settled
+       power-up, once the hysteresis leg was steered.
+     - The dump node of the steered leg carried no current while the leg fed
+       ``source_p``, so it floated in the DC solution.
+     - ``dump_p`` is a replica of one comparator P leg that always carries
+       a unit.
+   * - A refused Newton step took 60 to 80 s.
+     - ngspice ran its transient operating point after Newton failed.
+     - Newton steps and DC sweeps run with ``optran 1 0 0 0 0 0``, so a
+       refused step fails in about 2 s and is then powered up.
+   * - ngspice ignored 141 of 361 nodesets ("nodeset on non-existent
+       node").
+     - Nodes that only the kit's compiled MOS models connect do not exist
+       yet when the nodesets are read.
+     - The DC sweeps and the loop bench give every such node a 1 PΩ resistor
+       first. The cold-side Newton steps still use the plain nodesets,
+       because with every node anchored they were refused at −35 °C.
+   * - Newton steps down from the hot state were refused near 115 °C, even
+       at 2.5 °C.
+     - Not found. A DC sweep from the same state in 1 °C steps runs by
+       Newton from 120 down to the end of the hot state.
+     - The hot side of every sweep is a DC sweep.
+   * - Idle offset legs switched to their rails by devices of the rail's
+       own type (PMOS to VDD, NMOS to VSS) made every Newton step of the
+       channel fail, with ngspice naming ``xout.e5``.
+     - Not found.
+     - Reverted to the source-follower switches, with which Newton steps
+       converge.
+   * - The 1 ms supply ramp at ff and −40 °C stalled at VDD of about 1.6 V
+       with 50 and 100 ns step limits.
+     - The step size; the same deck runs with 20 ns.
+     - The slow ramp keeps 20 ns and now ends 55 µs after the ramp, and the
+       EN-pulse case runs 160 µs instead of 500.
+   * - OFFS +126 to +127 read 1.84 mV at tt and 3.89 mV at slow_cold,
+       against 1.03 mV for the other OFFS[0] steps.
+     - Settling, not a leg. Cut legs recharged their cascode gates from the
+       160 nA bias lines and took over 12 µs at 125 °C.
+     - Every offset leg conducts whatever the code, and the code only
+       steers its drain. The step is 1.02 to 1.04 mV at every corner.
+   * - GAIN 15 to 16 read 1.43 mV (0.29 °C).
+     - The narrow low legs had their lengths matched at 27 °C and ran about
+       7 % light at 125 °C.
+     - A 6 µm unit widens them, and their lengths are matched at 125 °C.
+       The step is 0.97 mV.
+   * - V(ISEL) of 0.75 V at 12 µA at the ss, 125 °C, 3.0 V crossing.
+     - The output mirror input had a W/L of 0.5.
+     - A 6u/16u unit (input W/L 1.5) with every ratio kept, and the dump
+       diode of the multiplexer follows it. The crossing gives 1.56 V on the
+       channel.
+   * - The channel does not run on the extracted linearizer (open).
+     - Its settled power-ups agree with the schematic, but Newton steps from
+       them are refused and the DC sweep from the hot side stops at 44 °C
+       (tt, extracted). The cause is not found.
+     - Open. The channel rows are judged with the schematic linearizer.
    * - Untrimmed slope of 5.26 mV/°C at tt.
      - The line counts were the hand-sized ones, because the fit table could
        not be simulated while the channel stalled.
@@ -148,3 +210,127 @@ Each failure below is given with its cause and its fix.
      - The kit's thermal node of the npn13G2 model.
      - Every npn13G2 carries ``selft=0``. Each unit dissipates under 1 µW,
        under 10 mK of heating by estimate (not simulated).
+   * - Bare square vias failed Magic's overlap rules (M2.c1, V2.c1).
+     - The rules need an end overlap.
+     - Both metals are extended 0.05 µm along x.
+   * - Metal2 notch between a drain pad and a gate pad on one bus of the
+       diode-connected units.
+     - The bus was narrower than its via pads.
+     - Buses are as wide as their via pads.
+   * - MIM.i, Via4 on the bottom plate under the MIM capacitor.
+     - The plates were contacted under the capacitor.
+     - Both plates are brought out beside the capacitor on Metal5 or
+       TopMetal1.
+   * - LU.a in tall PMOS columns.
+     - Taps every 10 units can be more than 20 µm apart.
+     - Taps are placed by height, at most 16 µm apart.
+
+3 Crossing runs
+===============
+
+``make crossings`` powers the channel up at nominal codes at each crossing
+of MOS, passive and HBT corners that no signoff corner holds, and reads it
+after 50 µs. A case passes when the core runs (ΔVBE ratio 0.9 to 1.1), the
+comparator is decided, V(ISEL) is at least 0.9 V, both line nodes stay
+between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
+10 °C of the ideal line. The table below gives the run on this revision
+(schematic); every case passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temp. (°C)
+     - VDD (V)
+     - ΔVBE ratio
+     - V(ISEL) (V)
+     - V(COLD), V(HOT) (V)
+     - OUT (V)
+   * - ss MOS, 125 °C
+     - 125
+     - 3.0
+     - 1.041
+     - 1.558
+     - 1.520, 1.527
+     - 1.0013
+   * - ff MOS, bcs passives and HBT, 125 °C
+     - 125
+     - 3.0
+     - 1.041
+     - 1.645
+     - 1.613, 1.619
+     - 1.0045
+   * - ff MOS, −40 °C
+     - −40
+     - 3.0
+     - 1.012
+     - 2.071
+     - 2.068, 2.057
+     - 0.1759
+   * - ff MOS, wcs passives and HBT
+     - −40
+     - 3.3
+     - 1.012
+     - 2.386
+     - 2.383, 2.373
+     - 0.1728
+   * - ff MOS, wcs passives and HBT
+     - 125
+     - 3.3
+     - 1.041
+     - 2.033
+     - 2.008, 2.013
+     - 0.9962
+   * - ss MOS, bcs passives and HBT
+     - −40
+     - 3.3
+     - 1.012
+     - 2.242
+     - 2.237, 2.225
+     - 0.1778
+   * - ss MOS, bcs passives and HBT
+     - 125
+     - 3.3
+     - 1.041
+     - 1.809
+     - 1.773, 1.780
+     - 1.0044
+
+4 Linearizer area
+=================
+
+After the fine diodes and the gain-stage load were shrunk, the linearizer's
+gates sum to about 14,000 µm² by count of its netlists (about 15,800 µm²
+before). The drawn block (``make layout``, signoff's linearizer
+configuration) is 102,777 µm², 7.3 times its gate area, against the
+20,000 µm² budget. Most of the rest is the pitch of the unit fingers, the
+Metal2 buses beside every column and the Metal3 channels between arrays. The
+area row stands in ``signoff/pending`` with its three layout attempts.
+
+The extraction adds the wiring capacitance below to the line and comparator
+nodes (extracted, capacitance only, total including coupling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Total (fF)
+     - To VDD and VSS (fF)
+   * - COLD
+     - 675
+     - 179
+   * - HOT
+     - 781
+     - 145
+   * - FINE_P, FINE_PC
+     - 1,127, 516
+     - 687, 190
+   * - FINE_V, FINE_VC
+     - 705, 439
+     - 404, 127
+   * - sense, gain, trigger
+     - 156, 150, 100
+     - 53, 9, 18
+   * - hyst, SEL
+     - 63, 155
+     - 10, 17

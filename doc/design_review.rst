@@ -113,8 +113,9 @@ pending is not covered yet and stands in ``signoff/pending``.
      - serious
      - Extract resistance on the source and supply nets of the mirror arrays
        and use that netlist for temperature_error and nonlinearity.
-     - Not built: the linearizer layout does not exist yet, so the rule
-       stands in ``signoff/pending`` under the layout item.
+     - Not built: the linearizer is drawn and extracted for capacitance
+       only, and the channel rows still run on its schematic
+       (``linearizer_extracted_channel`` in ``signoff/pending``).
    * - R12
      - The comparator's gain stage and Schmitt trigger regenerated on nodes
        of 2 fF or less, and every power-up transient through the decision
@@ -122,9 +123,9 @@ pending is not covered yet and stands in ``signoff/pending``.
      - serious
      - MIM capacitors of 75 to 100 fF on ``sense``, ``gain``, ``trigger``,
        ``upper`` and ``lower``, as a deliberate filter.
-     - Transfer bench at all 34 temperatures at every corner; row
-       enable_settling. A run at EN with the breakpoint temperature is not
-       made yet (``comparator_decision`` in ``signoff/pending``).
+     - Transfer bench at all 34 temperatures at every corner; rows
+       enable_settling and comparator_decision (EN at the segment change and
+       2, 5 and 10 °C above it, 13.8 to 14.0 µs at tt, decision bench).
    * - R13
      - Figures and AC analyses came from ngspice's fallback operating point,
        which ran on a core that had not started.
@@ -139,31 +140,60 @@ pending is not covered yet and stands in ``signoff/pending``.
        ``source_p`` and can kick the comparison node enough for SEL to
        toggle between about 47 and 80 °C (estimate from the netlist).
      - serious
-     - Not fixed yet: the leg is to be steered between ``source_p`` and a
-       node at the same potential.
-     - Pending (``hysteresis_kick`` in ``signoff/pending``).
+     - The idle leg is steered into ``dump_p``, a replica of one comparator
+       P leg (unit and cascode) that always carries a unit, so ``hyst``
+       stays at the potential of ``source_p``.
+     - Row hysteresis_hold: SEL changes at most once after EN at the segment
+       change and 2, 5 and 10 °C above it (decision bench, every corner).
    * - R15
      - The trim reads the OFFS unit on the +32 leg only, while every offset
        leg is an ``m`` copy with one single-unit draw, about 1.4 °C (1σ) of
        untrimmed offset at OFFS = −40.
      - serious
-     - Not fixed yet: matched offset legs, the unit read for the sign that
-       the code uses, and a read-back at the chosen codes.
-     - Row temperature_error_mismatch (10 samples); pending
-       (``offset_unit_legs`` in ``signoff/pending``).
+     - Every offset leg and reference is one device of N fingers, the trim
+       reads the unit at ±32 of the sign that the part needs, and the trim
+       bench reads OUT back at the chosen codes and may move OFFS by one.
+     - Rows temperature_error_mismatch and trim_range_mismatch (10
+       samples); ``tests/test_trim.py`` recovers unequal positive and
+       negative units.
    * - R16
      - The linearizer's gates already sum to about 15,800 µm² against a
        20,000 µm² budget that must also hold dummies and wiring.
      - minor
-     - Not fixed yet: shrink the fine diodes and the gain-stage load, which
-       carry no matching, before the layout is drawn.
-     - Pending under ``linearizer_layout``.
+     - The fine diodes carry 2 main units into 32 fine units (was 4 into
+       64) and the gain-stage load is 4 fine units (was 16), about 1,800 µm²
+       less gate. The drawn linearizer is still 102,777 µm², mostly pitch
+       and wiring.
+     - Row area of the linearizer configuration, pending
+       (``linearizer:spec:area``).
    * - R17
      - The hysteresis leg is 0.375 % of θ·I_P, not the 0.5 % stated, and its
        narrow width shifts its threshold.
      - minor
-     - Not fixed yet: size the leg from whole fine units or state 0.375 %.
-     - Pending (``hysteresis_size`` in ``signoff/pending``).
+     - The leg is a series stack of ten fine units, u_P/10, which is
+       1/(10·19) = 0.53 % of θ·I_P at the fitted count.
+     - Row hysteresis_hold; the model's comparator bench will read the
+       hysteresis when the model is built.
+   * - R18
+     - The first landing's CI took about 32 minutes, nearly all of it in
+       50 µs power-ups repeated for every temperature, bisection step and
+       trim reading.
+     - serious
+     - Each sweep powers the channel up once at each end of its range. The
+       cold side is walked up by Newton from the settled state, the hot side
+       comes from a DC sweep down in 1 °C steps, and only temperatures that
+       neither reaches are powered up (``pectherm.channel``).
+     - Transfer at tt in 1.0 min (2 power-ups, 32 Newton points, was 34
+       power-ups), step in 1.4 min, trim in 6.7 min; the CI time printed
+       by ``.ci/run``.
+   * - R19
+     - At the ss, 125 °C, 3.0 V crossing V(ISEL) fell to 0.75 V at 12 µA,
+       because the output mirror input had a W/L of 0.5.
+     - serious
+     - The output mirror unit is 6u/16u (input W/L 1.5), with every ratio
+       kept, and the dump diode of the multiplexer follows it.
+     - ``make crossings`` (V(ISEL) 1.56 V at that crossing on the channel)
+       and ``benches/output_mirror_window.sp`` (1.47 V at 12 µA).
 
 2 Checked and sound
 ===================

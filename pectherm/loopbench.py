@@ -17,7 +17,8 @@ import sys
 import numpy as np
 
 from pectherm.measure import MeasureError, phase_margin, read_wrdata, column
-from pectherm.spice import check_newton, includes, nodesets, run
+from pectherm.channel import anchored
+from pectherm.spice import check_newton, includes, run
 
 BOLTZMANN_EV = 8.617333e-5
 
@@ -63,7 +64,7 @@ def main():
             "meas tran ratio_end find ratio at=99u",
             "echo \"ptat_ratio $&ratio_end\"",
             f"wrnodev {settle}"]))
-        ac_log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, nodesets(settle), [
+        ac_log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, anchored(settle), [
             "ac dec 40 1 1g",
             "let ratio = v(ota_out) / v(gate)",
             "let gain_db = db(ratio)",
