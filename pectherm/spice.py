@@ -11,6 +11,9 @@ from pectherm.measure import MeasureError
 
 LEVELS = ("cells/vbe_converter.spice", "cells/linearizer.spice", "cells/pectherm.spice")
 
+# a transient with a 50 ns step limit, whose limit a retry may cut
+STEP_LIMIT = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+0[ \t]+)50n[ \t]*$", re.MULTILINE)
+
 # ngspice's notes when Newton fails and it falls back to another operating point
 FALLBACKS = ("gmin stepping", "source stepping", "transient op")
 
@@ -23,17 +26,28 @@ def includes():
 
 
 def run(name, text):
-    """Run one deck; any error, stall or failed measure raises."""
-    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    with open(path + ".sp", "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=os.environ["SIGNOFF_DIR"],
-                            capture_output=True, text=True, timeout=1500)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
+    """Run one deck; any error, stall or failed measure raises.
+
+    A transient whose time step collapses is run again with its step limit
+    cut from 50 ns to 20 ns, then 10 ns, because the comparator's
+    regeneration stalls some power-ups.
+    """
+    limits = ("50n", "20n", "10n") if STEP_LIMIT.search(text) else ("50n",)
+    for limit in limits:
+        deck = STEP_LIMIT.sub(lambda match: match.group(1) + limit, text)
+        label = name if limit == "50n" else f"{name}_{limit}"
+        path = os.path.join(os.environ["SIGNOFF_DIR"], label)
+        with open(path + ".sp", "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", label + ".sp"], cwd=os.environ["SIGNOFF_DIR"],
+                                capture_output=True, text=True, timeout=1500)
+        log = result.stdout + result.stderr
+        with open(path + ".log", "w") as handle:
+            handle.write(log)
+        if "too small" not in log.lower():
+            break
     if result.returncode != 0 or "error" in log.lower() or "too small" in log.lower():
-        raise MeasureError(f"ngspice failed in {name}; see {path}.log")
+        raise MeasureError(f"ngspice failed in {label}; see {path}.log")
     return log
 
 
