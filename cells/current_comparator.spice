@@ -80,6 +80,13 @@ XCT   trigger  VSS     cap_cmim w=7e-6 l=7e-6
 XCU   upper    VDD     cap_cmim w=7e-6 l=7e-6
 XCL   lower    VSS     cap_cmim w=7e-6 l=7e-6
 
+* hysteresis and select nodes
+* Without charge on hyst, SEL and SELB the power-up transients stall once the
+* trigger regenerates, so they carry small MIM capacitors.
+XCH   hyst     VSS     cap_cmim w=3e-6 l=3e-6
+XCSL  SEL      VSS     cap_cmim w=3e-6 l=3e-6
+XCSB  SELB     VSS     cap_cmim w=3e-6 l=3e-6
+
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------

@@ -64,19 +64,20 @@ XMRP2 IV_LIN CASC_P pref   VDD sg13_hv_pmos w=64u l=4u ng=32
 * Fine references
 * ----------------------------------------------------------------------------
 
-* u_P, 2 U_P into a stacked PMOS diode of 32 units
-* The diodes only scale every fine leg of their type together, so they are
-* kept small rather than matched.
-XMFP1 nfp     IP_LIN  VSS  VSS sg13_hv_nmos w=1.8u l=44u ng=2
-XMFP2 FINE_PC CASC_N  nfp  VSS sg13_hv_nmos w=4u l=4u ng=2
-XMFP3 FINE_P  FINE_P  VDD    VDD sg13_hv_pmos w=32u l=20u ng=32
-XMFP4 FINE_PC FINE_PC FINE_P VDD sg13_hv_pmos w=32u l=4u ng=32
+* u_P, 4 U_P into a stacked PMOS diode of 64 units
+* The fine references carry 4 main units because their current charges the
+* gates of every fine leg at enable. With 2 units into 32 the output took over
+* 20 us to settle at slow_cold and -40 C.
+XMFP1 nfp     IP_LIN  VSS  VSS sg13_hv_nmos w=3.6u l=44u ng=4
+XMFP2 FINE_PC CASC_N  nfp  VSS sg13_hv_nmos w=8u l=4u ng=4
+XMFP3 FINE_P  FINE_P  VDD    VDD sg13_hv_pmos w=64u l=20u ng=64
+XMFP4 FINE_PC FINE_PC FINE_P VDD sg13_hv_pmos w=64u l=4u ng=64
 
-* u_V, 2 U_V into a stacked NMOS diode of 32 units
-XMFV1 pfv     IV_LIN  VDD  VDD sg13_hv_pmos w=2.8u l=25u ng=2
-XMFV2 FINE_VC CASC_P  pfv  VDD sg13_hv_pmos w=4u l=4u ng=2
-XMFV3 FINE_V  FINE_V  VSS    VSS sg13_hv_nmos w=32u l=20u ng=32
-XMFV4 FINE_VC FINE_VC FINE_V VSS sg13_hv_nmos w=32u l=4u ng=32
+* u_V, 4 U_V into a stacked NMOS diode of 64 units
+XMFV1 pfv     IV_LIN  VDD  VDD sg13_hv_pmos w=5.6u l=25u ng=4
+XMFV2 FINE_VC CASC_P  pfv  VDD sg13_hv_pmos w=8u l=4u ng=4
+XMFV3 FINE_V  FINE_V  VSS    VSS sg13_hv_nmos w=64u l=20u ng=64
+XMFV4 FINE_VC FINE_VC FINE_V VSS sg13_hv_nmos w=64u l=4u ng=64
 
 * ----------------------------------------------------------------------------
 * Cold line

@@ -63,18 +63,39 @@ All digital pins are static 3.3 V CMOS inputs.
 3 Trim flow
 ===========
 
-The part is read at 25 °C and at 110 °C, in either order. At each temperature
-OUT is read once at the nominal codes (GAIN 128, OFFS 0) and once at OFFS
-+32, which measures the offset unit of that part. ``python3 -m pectherm.trim
-READINGS.json`` takes the four readings and returns both codes, with the
-distance of the unrounded codes inside their ranges. The model behind it is
+The part is read at 25 °C and at 110 °C, in either order, as listed in the
+following table. The sinking (positive) and sourcing (negative) offset legs
+have units of their own, so the unit is read on the sign that the part needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Step
+     - Reading
+     - Use
+   * - 1
+     - OUT at 25 and 110 °C at the nominal codes (GAIN 128, OFFS 0)
+     - gain, and the sign of the OFFS code
+   * - 2
+     - OUT at both temperatures at OFFS +32 or −32, of that sign
+     - the offset unit of that sign on this part
+   * - 3
+     - ``python3 -m pectherm.trim READINGS.json``
+     - GAIN and OFFS codes, with the distance of the unrounded codes inside
+       their ranges
+   * - 4
+     - OUT at both temperatures at the chosen codes
+     - read-back error; OFFS moves by one code when that reduces it
+
+The model behind the procedure is
 
     V = G(g) · (V_0(T) + c·u),   G(g) = 1 + (g − 128)/1024,
 
-with c the signed OFFS code and u the offset unit. The gain follows from the
-difference of the two readings and the offset from both, for the rounded
-gain. A missing, repeated or garbled reading stops the procedure with an
-error.
+with c the signed OFFS code and u the offset unit of its sign. The gain
+follows from the difference of the two nominal readings and the offset from
+both, for the rounded gain. A missing, repeated or garbled reading, or no
+reading of the sign that the part needs, stops the procedure with an error.
 
 4 Characteristics
 =================
@@ -144,16 +165,36 @@ tt with fixed seeds.
      - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
    * - OFFS step, range
      - —
-     - 1.0 mV, ±127 mV (offset unit measured at 1.01 mV at tt). The
-       step from +126 to +127 is 1.8 mV at tt and 3.9 mV at slow_cold,
-       against 1.03 mV for every other step of OFFS[0].
+     - 1.0 mV, ±127 mV (offset unit measured at 1.01 mV at tt)
 
 The npn13G2 card states its validity for VBE from 0.65 to 0.96 V. The Q2
 units run at 62.5 nA, where VBE reads about 0.70 V at −40 °C and 0.42 V at
 125 °C, so the hot end of the core runs on the card's extrapolation. The
 HBT self-heating model is off (``selft=0``) in every npn13G2.
 
-5 Verification
+5 Layout
+========
+
+The linearizer (line mirror, comparator and multiplexer) is drawn by
+``layout/linearizer.tcl`` in Magic from the PDK's sg13_hv device generators,
+one kit device per unit finger. The NMOS reference and both lines' β legs
+form one common-centroid array with a dummy at each end of every column, the
+PMOS reference and a legs another, and the comparator and multiplexer sit
+beside them. The drawn block passes DRC (KLayout deck) and LVS in signoff's
+linearizer configuration, and covers 117,734 µm² (extracted layout), against
+a 20,000 µm² budget that it does not meet. The other blocks
+are not drawn.
+
+.. image:: layout.png
+   :width: 100%
+
+The extraction (capacitance only) added 675 and 781 fF to the cold and hot
+line nodes and 100 to 160 fF to the comparator's decision nodes, read on an
+earlier drawing of 102,777 µm² with smaller fine references. The channel
+rows are judged with the schematic linearizer, because the Newton steps of
+the testbenches do not converge on the extracted one yet.
+
+6 Verification
 ==============
 
 ``make test`` runs the pytest tests of the fitting script, the trim

@@ -196,6 +196,24 @@ Each failure below is given with its cause and its fix.
      - A 6u/16u unit (input W/L 1.5) with every ratio kept, and the dump
        diode of the multiplexer follows it. The crossing gives 1.56 V on the
        channel.
+   * - Output settled in 22.3 µs after EN at slow_cold and −40 °C (limit
+       20 µs), with an 11 % overshoot (two causes).
+     - The fine references had been cut to 2 main units into 32 fine units,
+       and their current charges the gates of every fine leg at enable. Back
+       at 4 into 64 the output settles in 15.1 µs (with a 3u/8u output
+       mirror unit). The 6u/16u unit of the output mirror, which triples the
+       gate area on ISEL, cost about 1.2 µs of it. Halving that unit to
+       3u/8u (same W/L) was tried and dropped, because the GAIN carries then
+       read 0.71 to 2.0 mV (the short unit does not ratio with the longer
+       legs), against 0.97 mV.
+   * - Power-up transients stalled at about 27 µs (decision time) in the
+       start-up and stress benches, at tt and slow_cold.
+     - The estimated wire loads of ``hyst``, SEL and SELB were removed with
+       the other ideal capacitors for LVS, and those nodes regenerate with
+       no charge.
+     - MIM capacitors of 3 × 3 µm on ``hyst``, SEL and SELB, drawn with the
+       comparator. The line nodes keep no capacitor, because the script's
+       MIM placement in the multiplexer broke Metal5 spacing.
    * - The channel does not run on the extracted linearizer (open).
      - Its settled power-ups agree with the schematic, but Newton steps from
        them are refused and the DC sweep from the hot side stops at 44 °C
@@ -299,16 +317,19 @@ between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
 4 Linearizer area
 =================
 
-After the fine diodes and the gain-stage load were shrunk, the linearizer's
-gates sum to about 14,000 µm² by count of its netlists (about 15,800 µm²
-before). The drawn block (``make layout``, signoff's linearizer
-configuration) is 102,777 µm², 7.3 times its gate area, against the
-20,000 µm² budget. Most of the rest is the pitch of the unit fingers, the
+The gain-stage load was shrunk from 16 to 4 fine units. The fine references
+were shrunk to 2 main units into 32 fine units as well, but that made the
+output settle in 21 µs at slow_cold and −40 °C, so they carry 4 into 64
+again. The linearizer's gates sum to about 15,600 µm² by count of its
+netlists. The drawn block (``make layout``, signoff's linearizer
+configuration) covers 117,734 µm², about 7.5 times its gate area, against
+the 20,000 µm² budget (102,777 µm² with the smaller references). Most of the rest is the pitch of the unit fingers, the
 Metal2 buses beside every column and the Metal3 channels between arrays. The
 area row stands in ``signoff/pending`` with its three layout attempts.
 
-The extraction adds the wiring capacitance below to the line and comparator
-nodes (extracted, capacitance only, total including coupling).
+The extraction added the wiring capacitance below to the line and comparator
+nodes (extracted, capacitance only, total including coupling), read on the
+102,777 µm² drawing.
 
 .. list-table::
    :header-rows: 1

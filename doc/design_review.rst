@@ -160,10 +160,10 @@ pending is not covered yet and stands in ``signoff/pending``.
      - The linearizer's gates already sum to about 15,800 µm² against a
        20,000 µm² budget that must also hold dummies and wiring.
      - minor
-     - The fine diodes carry 2 main units into 32 fine units (was 4 into
-       64) and the gain-stage load is 4 fine units (was 16), about 1,800 µm²
-       less gate. The drawn linearizer is still 102,777 µm², mostly pitch
-       and wiring.
+     - The gain-stage load is 4 fine units (was 16). The fine references
+       were cut to 2 main units into 32 and restored to 4 into 64, because
+       the output then settled in 21 µs at slow_cold. The drawn linearizer
+       covers 117,734 µm², mostly pitch and wiring.
      - Row area of the linearizer configuration, pending
        (``linearizer:spec:area``).
    * - R17

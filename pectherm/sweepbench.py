@@ -70,11 +70,21 @@ def segment_change(setting):
     for index, offset in enumerate(SIDE_POINTS):
         probes.append(step(f"cold_{index}", low, low.temp - offset, setting))
 
-    # the hot line from the hot side, in fine steps down to the switch-over
-    hot_line = [state for state in dc_sweep("hot_line", hot, high_temp, HOT_STEP, setting)
-                if not is_cold(state, setting.supply) and high_temp <= state.temp <= high_temp + HOT_REACH]
+    # the hot line from the hot side, in fine steps down to the switch-over,
+    # from the nearest hot state that a DC sweep starts from
+    starts = sorted((state for state in states if state.nodes and not is_cold(state, setting.supply)),
+                    key=lambda state: state.temp)
+    hot_line = []
+    for index, start in enumerate(starts):
+        hot_line = [state for state in dc_sweep(f"hot_line_{index}", start, high_temp, HOT_STEP, setting)
+                    if not is_cold(state, setting.supply) and high_temp <= state.temp <= high_temp + HOT_REACH]
+        if len(hot_line) >= 2:
+            break
     if len(hot_line) < 2:
-        raise MeasureError("the hot line has fewer than two points above the switch-over")
+        hot_line = [step(f"hot_{index}", starts[0], high_temp + offset, setting)
+                    for index, offset in enumerate((0.0,) + SIDE_POINTS)]
+        if any(is_cold(state, setting.supply) for state in hot_line):
+            raise MeasureError("the hot line has fewer than two points above the switch-over")
     return low, min(hot_line, key=lambda state: state.temp), probes + hot_line
 
 

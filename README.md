@@ -73,8 +73,9 @@ order.
 
 Two commands do all the set-up on a fresh machine with the tools below. The
 first runs the main job, the untrimmed transfer curve at the typical corner.
-The second passes the tests: it runs pytest and then `signoff run` on the
-whole configuration.
+The second passes the tests: it runs pytest, draws the linearizer
+(`make layout`), and then `signoff run` on the channel's configuration and on
+the linearizer's.
 
 ```
 make transfer
@@ -87,7 +88,8 @@ Both create a Python environment in `build/venv` from `requirements.txt`
 `signoff/pending`.
 
 The project needs these tools on the machine: ngspice with the OSDI models of
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and KLayout for the layout, and
+`signoff`, the sign-off command.
 signoff judges every row of the specification from the testbenches in this
 project. Its last line decides: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -100,12 +102,14 @@ The table below lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the generated line parameters and the fit table |
-| `benches/` | ngspice testbenches, one per signoff bench |
-| `pectherm/` | the fitting script, the trim procedure and the bench measurements |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
+| `benches/` | plain ngspice testbenches |
+| `pectherm/` | the fitting script, the trim procedure, the command testbenches and the bench measurements |
+| `layout/` | the Magic script that draws the linearizer, and the script of its picture |
+| `signoff/` | the sign-off configurations (channel and drawn linearizer), the copied limits and the pending list |
 | `tests/` | pytest tests, their own inputs in `tests/cases/` and the planted faults |
 | `doc/` | datasheet, design review table, design notes and plots |
 
 Other useful targets are `make bench BENCH=step CORNER=slow_cold` for one
 bench at one corner, `make fit` to rerun the fit table and regenerate
-`cells/line_params.spice`, and `make plots` for the datasheet plots.
+`cells/line_params.spice`, `make crossings` for the crossing runs (outside
+CI, results in the design notes), and `make plots` for the datasheet plots.
