@@ -200,9 +200,9 @@ Each failure below is given with its cause and its fix.
        20 µs), with an 11 % overshoot (two causes).
      - The fine references had been cut to 2 main units into 32 fine units,
        and their current charges the gates of every fine leg at enable. Back
-       at 4 into 64 the output settles in 15.1 µs (with a 3u/8u output
-       mirror unit). The 6u/16u unit of the output mirror, which triples the
-       gate area on ISEL, cost about 1.2 µs of it. Halving that unit to
+       at 4 into 64 the output settles in 16.3 µs, and in 15.1 µs with a
+       3u/8u output mirror unit, whose gate area on ISEL is a third of the
+       6u/16u unit's. Halving that unit to
        3u/8u (same W/L) was tried and dropped, because the GAIN carries then
        read 0.71 to 2.0 mV (the short unit does not ratio with the longer
        legs), against 0.97 mV.

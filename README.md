@@ -39,30 +39,36 @@ The channel has four blocks under the top cell `pectherm`.
 
 ## 2 Results
 
-The figures below come from the schematic (no layout is drawn yet), each
-from `signoff sim signoff/pectherm.toml BENCH --corner CORNER` on this
-revision, one bench at one corner. The line counts are the fitted ones in
-`cells/line_params.spice` (`make fit` at tt). A row that is not met, or not
-measured at every corner, stands in `signoff/pending` with its reason.
+The figures below are from the schematic, from the whole `.ci/run` on a fresh
+clone of commit 2df7933 (`signoff run`, the worst value over the corners and
+samples that each row names). The linearizer is drawn and passes DRC and LVS,
+but the channel rows still run on its schematic (see `signoff/pending`). A
+row that is not met, or not measured at every corner, stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt (5.010 at fast_hot, printed only) | schematic, transfer bench |
-| function_monotonic | ≥ 4.0 mV/°C | 4.798 at tt, 4.815 at slow_cold, 4.831 at fast_hot | schematic, transfer bench |
-| function_segments | exactly 1 | 1 at tt, slow_cold and fast_hot | schematic, transfer bench |
-| nonlinearity | ≤ 0.5 % of span | 0.187 % at tt | schematic, transfer bench |
-| segment_step | ±1.0 % of span, 3σ | 0.096 % (30 samples at tt) | schematic, step bench |
-| temperature_error | ≤ 2.0 °C | 0.41 °C at tt; 0.42 °C at slow_cold; 0.35 °C at fast_hot | schematic, trim bench |
-| temperature_error_mismatch | ≤ 2.0 °C | 0.28 to 0.95 °C (10 samples at tt) | schematic, trim bench |
-| supply_shift | ≤ 0.5 °C | 0.087 °C at tt; 0.066 °C at slow_cold; 0.070 °C at fast_hot | schematic, trim bench |
-| trim_step | ≤ 0.3 °C | 0.368 °C at tt and 0.778 °C at slow_cold (OFFS 126 to 127), 0.288 °C at fast_hot; not met | schematic, trim bench |
-| trim_range, trim_range_mismatch | ≥ 0 LSB | 127 LSB at tt, 74 LSB or more on 10 samples | schematic, trim bench |
-| enable_settling | ≤ 20 µs | 9.1 to 16.0 µs at every corner, −40, 40 and 125 °C | schematic, enable bench |
-| supply_current | ≤ 150 µA | 82.5 µA at tt | schematic, supply bench |
-| hbt_vce | ≤ 1.5 V | 0.81 V worst (slow_cold, 3.6 V) | schematic, stress bench |
-| loop_stability | ≥ 45° | 64 to 70° at every corner and temperature except slow_cold at 125 °C, which is not measured | schematic, loop bench |
-| core_startup | 0.9 to 1.1 | 1.012 to 1.041 at every corner, both temperatures and every case | schematic, start-up bench |
+| function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt | schematic, transfer bench |
+| function_monotonic | ≥ 4.0 mV/°C | 4.905 worst | schematic, transfer bench |
+| function_segments | exactly 1 | 1 at every corner | schematic, transfer bench |
+| nonlinearity | ≤ 0.5 % of span | 0.151 % at tt | schematic, transfer bench |
+| segment_step | ±1.0 % of span, 3σ | 0.508 % (30 samples at tt) | schematic, step bench |
+| temperature_error | ≤ 2.0 °C | 0.354 °C worst of three corners | schematic, trim bench |
+| temperature_error_mismatch | ≤ 2.0 °C | 0.660 °C worst of 10 samples | schematic, trim bench |
+| supply_shift | ≤ 0.5 °C | 0.065 °C worst | schematic, trim bench |
+| trim_step | ≤ 0.3 °C | 0.208 °C worst | schematic, trim bench |
+| trim_range, trim_range_mismatch | ≥ 0 LSB | 125.2 LSB; 83.8 LSB worst of 10 samples | schematic, trim bench |
+| enable_settling | ≤ 20 µs | 16.3 µs worst (slow_cold, −40 °C) | schematic, enable bench |
+| supply_current | ≤ 150 µA | 85.1 µA at tt | schematic, supply bench |
+| comparator_decision (own) | ≤ 20 µs | 11.7 µs | schematic, decision bench |
+| hysteresis_hold (own) | ≤ 1 change | 1 | schematic, decision bench |
+| hbt_vce | ≤ 1.5 V | not measured at tt (transient stalls), see `signoff/pending` | schematic, stress bench |
+| loop_stability | ≥ 45° | not measured at slow_cold, 125 °C, see `signoff/pending` | schematic, loop bench |
+| core_startup | 0.9 to 1.1 | 2 of 6 runs stall, see `signoff/pending` | schematic, start-up bench |
 | model_agreement | ≤ 0.3 % of span | the model is not built | see `signoff/pending` |
+| linearizer area (own) | ≤ 20,000 µm² | 117,734 µm² | extracted layout, linearizer configuration |
+
+That run took 1,893 s on 8 cores, over the 30-minute aim.
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
