@@ -101,8 +101,9 @@ reading of the sign that the part needs, stops the procedure with an error.
 =================
 
 The characteristics below are from schematic simulations with the corner
-models of the PDK, each from ``signoff sim`` of one bench at one corner on
-this revision, with the fitted line counts. The three corners are tt (3.3 V,
+models of the PDK, from the whole ``.ci/run`` on a fresh clone of commit
+2df7933, with the fitted line counts. Each result is the worst over the
+corners and samples that its row names. The three corners are tt (3.3 V,
 27 °C), slow_cold (ss with wcs passives and HBT, 3.0 V, −40 °C) and fast_hot
 (ff with bcs passives and HBT, 3.6 V, 125 °C). The mismatch runs are made at
 tt with fixed seeds.
@@ -116,50 +117,49 @@ tt with fixed seeds.
      - Result
    * - Supply current, 3.3 V, 27 °C, tt
      - ≤ 150 µA
-     - 82.5 µA
+     - 85.1 µA
    * - Output within 1 % after EN rises
      - ≤ 20 µs
-     - 9.1 to 16.0 µs, every corner at −40, 40 and 125 °C
+     - 16.3 µs worst (slow_cold, −40 °C)
+   * - Output settled after EN at the segment change and above it
+     - ≤ 20 µs
+     - 11.7 µs, SEL changes at most once
    * - Untrimmed slope, tt
      - 4.85 to 5.15 mV/°C
      - 5.003 mV/°C
    * - Smallest local slope
      - ≥ 4.0 mV/°C
-     - 4.80 to 4.83 mV/°C, every corner
+     - 4.905 mV/°C
    * - Nonlinearity against the best-fit line, tt
      - ≤ 0.5 % of span
-     - 0.187 %
+     - 0.151 %
    * - Segment changes in a rising sweep
      - exactly 1
      - 1, every corner
    * - Output step at the segment change, 3σ
      - ±1.0 % of span
-     - 0.096 % (30 samples)
+     - 0.508 % (30 samples)
    * - Error after trim, −40 to 125 °C
      - ±2.0 °C
-     - 0.41 °C at tt, 0.42 °C at slow_cold, 0.35 °C at
-       fast_hot, 0.95 °C worst of 10 samples
-   * - Error before trim, tt
-     - printed only
-     - 0.33 °C (2.2 to 10.5 °C on the 10 samples)
+     - 0.354 °C worst corner, 0.660 °C worst of 10 samples
    * - Shift after trim, 3.0 to 3.6 V
      - ≤ 0.5 °C
-     - 0.087 °C at tt, 0.066 °C at slow_cold, 0.070 °C at
-       fast_hot
+     - 0.065 °C
    * - Largest step of one trim code
      - ≤ 0.3 °C
-     - 0.368 °C at tt and 0.778 °C at slow_cold (OFFS 126 to 127),
-       0.288 °C at fast_hot; not met
+     - 0.208 °C
+   * - Trim range left at the chosen codes
+     - ≥ 0 LSB
+     - 125.2 LSB, 83.8 LSB worst of 10 samples
    * - Converter loop phase margin
      - ≥ 45°
-     - 64.1 to 70.2°, every corner at −40, 27 and 125 °C, except
-       slow_cold at 125 °C (not measured)
+     - not measured at slow_cold and 125 °C (pending)
    * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
      - 0.9 to 1.1
-     - 1.012 to 1.041, every corner and case
+     - 2 of 6 start-up runs stall (pending)
    * - Largest npn13G2 VCE, 3.6 V
      - ≤ 1.5 V
-     - 0.81 V
+     - not measured at tt, where the transient stalls (pending)
    * - GAIN step, range
      - —
      - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
@@ -198,11 +198,13 @@ the testbenches do not converge on the extracted one yet.
 ==============
 
 ``make test`` runs the pytest tests of the fitting script, the trim
-procedure and the bench measurements, then ``signoff run`` on
-``signoff/pectherm.toml``. Every row of the specification has its bench.
-The rows that are not met or could not be measured, the parts not built yet
-(the Verilog-A model, the linearizer layout and their planted faults) and
-the crossing runs stand in ``signoff/pending`` with their reasons.
+procedure, the channel state checks and the bench measurements, draws the
+linearizer, and then runs ``signoff run`` on ``signoff/pectherm.toml`` and
+on ``signoff/linearizer.toml``. Every row of the specification has its
+bench. The rows that are not met or could not be measured, and the parts not
+built yet (the Verilog-A model and its planted fault), stand in
+``signoff/pending`` with their reasons. The crossing runs (``make
+crossings``) are made outside CI and recorded in the design notes.
 
 pectherm has no clocked logic. The segment select is the comparator's
 Schmitt trigger and inverters, as transistors, and the trim codes and EN are
