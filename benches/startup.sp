@@ -31,8 +31,9 @@ Btemp tempc 0 v = temper
 .control
 * Each case is its own transient. Run together in one circuit, the channels
 * forced each other's time steps and the comparator stalled the run. The
-* 20 ns step limit keeps the fast ramp at ff and -40 C from stalling, and
-* the 1 ms ramp there, which stalls at 50 and 100 ns near VDD = 1.6 V.
+* 20 ns step limit keeps the fast ramp at ff and -40 C from stalling. The
+* 1 ms ramp runs at 100 ns, which stalled near VDD = 1.6 V on the schematic
+* linearizer but not on the extracted one, whose wiring loads the trigger.
 define ptat(q1, q2, temp) (q1 - q2) / (8.617333e-5 * (temp + 273.15) * ln(8))
 
 alterparam pulsed=1
@@ -55,7 +56,7 @@ destroy all
 
 alterparam ramp=1m
 reset
-tran 200n 1.06m 0 20n
+tran 200n 1.06m 0 100n
 let ratio = ptat(v(xdut.xcore.q1), v(xdut.xcore.q2), v(tempc))
 meas tran slow_end find ratio at=1.055m
 echo "ptat_ratio = $&slow_end"

@@ -64,14 +64,14 @@ XMRP2 IV_LIN CASC_P pref   VDD sg13_hv_pmos w=64u l=4u ng=32
 * Fine references
 * ----------------------------------------------------------------------------
 
-* u_P, 4 U_P into a stacked PMOS diode of 64 units
-* The fine references carry 4 main units because their current charges the
-* gates of every fine leg at enable. With 2 units into 32 the output took over
-* 20 us to settle at slow_cold and -40 C.
-XMFP1 nfp     IP_LIN  VSS  VSS sg13_hv_nmos w=3.6u l=44u ng=4
-XMFP2 FINE_PC CASC_N  nfp  VSS sg13_hv_nmos w=8u l=4u ng=4
-XMFP3 FINE_P  FINE_P  VDD    VDD sg13_hv_pmos w=64u l=20u ng=64
-XMFP4 FINE_PC FINE_PC FINE_P VDD sg13_hv_pmos w=64u l=4u ng=64
+* u_P, 8 U_P into a stacked PMOS diode of 128 units
+* The reference current charges the gates of every fine P leg and their wiring
+* at enable. With 4 units into 64 the drawn block's output took 22 us to
+* settle at slow_cold and -40 C, and with 2 into 32 the schematic's over 20.
+XMFP1 nfp     IP_LIN  VSS  VSS sg13_hv_nmos w=7.2u l=44u ng=8
+XMFP2 FINE_PC CASC_N  nfp  VSS sg13_hv_nmos w=16u l=4u ng=8
+XMFP3 FINE_P  FINE_P  VDD    VDD sg13_hv_pmos w=128u l=20u ng=128
+XMFP4 FINE_PC FINE_PC FINE_P VDD sg13_hv_pmos w=128u l=4u ng=128
 
 * u_V, 4 U_V into a stacked NMOS diode of 64 units
 XMFV1 pfv     IV_LIN  VDD  VDD sg13_hv_pmos w=5.6u l=25u ng=4

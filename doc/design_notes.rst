@@ -214,11 +214,57 @@ Each failure below is given with its cause and its fix.
      - MIM capacitors of 3 × 3 µm on ``hyst``, SEL and SELB, drawn with the
        comparator. The line nodes keep no capacitor, because the script's
        MIM placement in the multiplexer broke Metal5 spacing.
-   * - The channel does not run on the extracted linearizer (open).
-     - Its settled power-ups agree with the schematic, but Newton steps from
-       them are refused and the DC sweep from the hot side stops at 44 °C
-       (tt, extracted). The cause is not found.
-     - Open. The channel rows are judged with the schematic linearizer.
+   * - Newton refused every step from the power-ups of the channel with
+       the extracted linearizer, and the DC sweep from the hot side stopped
+       after a few points (tt, extracted).
+     - Slow inner nodes were not at their DC values when the 50 µs
+       power-up ended. Wiring capacitance pulls the midpoints of the
+       hysteresis stack down while the supply ramps, and the stack
+       recharges them through weak-inversion devices for about 100 µs. The
+       idle inner node of the Schmitt trigger (``upper`` in the cold state)
+       still sat 1.1 V above its DC value after 3 ms.
+     - Every power-up is checked by Newton at its own temperature, and a
+       refused one is continued in 300 µs settling tails until Newton takes
+       it (``pectherm.channel``). The loop bench continues its power-up the
+       same way, and the linearizer's own bench powers up for 3 ms.
+   * - The extracted linearizer made the channel's transients three to four
+       times slower (a start-up run had not ended after 19 minutes of CPU,
+       against 5 on the schematic).
+     - Magic extracts every finger as its own device, 1,083 in the
+       linearizer against about 100 in the schematic.
+     - ``make extract`` merges fingers that share all four nets and their
+       size into one device of ``ng`` fingers with the summed width and
+       junctions (``pectherm.merge``), 99 devices. Every capacitor is kept,
+       and signoff checks the merged netlists by LVS and against Magic's
+       capacitance.
+   * - Start-up and stress transients stalled near the comparator's
+       decision (tt and slow_cold, schematic).
+     - The schematic comparator carries no wiring capacitance since its
+       estimated loads were removed for LVS.
+     - The benches run on the extracted linearizer, whose wiring
+       capacitance the regeneration charges. The stress run at tt, 3.6 V
+       and the start-up runs at slow_cold complete (extracted).
+   * - Output settled in 22.2 µs after EN at slow_cold and −40 °C on the
+       extracted linearizer (limit 20 µs), against 16.3 µs on the schematic.
+     - FINE_P slews about 0.9 V on the fine reference current at enable.
+       The drawn block adds 1.4 pF of wiring on FINE_P, 1.5 pF on IP_LIN
+       and 0.7 pF on FINE_PC, so the slew is about a quarter slower and
+       starts later.
+     - The u_P reference carries 8 main units into a diode of 128 fine
+       units (u_P unchanged). The output settles in 19.3 µs (extracted);
+       the drawn block grows to 127,500 µm² and the supply by about 1 µA.
+   * - The linearizer's own bench showed 26 °C of hysteresis and a step of
+       1.5 % when its input ratio was swept in a 1 ms transient.
+     - The comparator's sense node integrates a small current imbalance,
+       so a swept input switches late by several degrees, and the lines
+       have parted by then.
+     - The bench powers the block up at each end and sweeps in DC by
+       Newton. It gives 1.0 °C of hysteresis, as sized.
+   * - The selected line rang between two values at every other time point
+       in that transient.
+     - Trapezoidal integration, the default, in the linearizer's
+       configuration.
+     - Gear integration, as in the channel's configuration.
    * - Untrimmed slope of 5.26 mV/°C at tt.
      - The line counts were the hand-sized ones, because the fit table could
        not be simulated while the channel stalled.
@@ -319,17 +365,20 @@ between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
 
 The gain-stage load was shrunk from 16 to 4 fine units. The fine references
 were shrunk to 2 main units into 32 fine units as well, but that made the
-output settle in 21 µs at slow_cold and −40 °C, so they carry 4 into 64
-again. The linearizer's gates sum to about 15,600 µm² by count of its
-netlists. The drawn block (``make layout``, signoff's linearizer
-configuration) covers 117,734 µm², about 7.5 times its gate area, against
-the 20,000 µm² budget (102,777 µm² with the smaller references). Most of the rest is the pitch of the unit fingers, the
-Metal2 buses beside every column and the Metal3 channels between arrays. The
-area row stands in ``signoff/pending`` with its three layout attempts.
+output settle in 21 µs at slow_cold and −40 °C. They carry 4 into 64 for
+u_V and 8 into 128 for u_P, because the extracted block settled too slowly
+with 4 into 64 on both. The linearizer's gates sum to 17,735 µm², counted
+on its merged extracted netlists without the dummies. The drawn block
+(``make layout``, signoff's linearizer configuration) covers 127,500 µm²,
+about 7.2 times its gate area, against the 20,000 µm² budget. Most of the
+rest is the pitch of the unit fingers, the Metal2 buses beside every column
+and the Metal3 channels between arrays. The area row stands in
+``signoff/pending`` with its three layout attempts, which were made with
+smaller fine references (102,777 µm² at best).
 
 The extraction added the wiring capacitance below to the line and comparator
-nodes (extracted, capacitance only, total including coupling), read on the
-102,777 µm² drawing.
+nodes (extracted, capacitance only, total including coupling, summed over the
+three cells), read on the 127,500 µm² drawing.
 
 .. list-table::
    :header-rows: 1
@@ -337,21 +386,21 @@ nodes (extracted, capacitance only, total including coupling), read on the
    * - Node
      - Total (fF)
      - To VDD and VSS (fF)
-   * - COLD
-     - 675
-     - 179
-   * - HOT
-     - 781
-     - 145
+   * - IP_LIN
+     - 1,496
+     - 1,053
+   * - COLD, HOT
+     - 698, 866
+     - 127, 158
    * - FINE_P, FINE_PC
-     - 1,127, 516
-     - 687, 190
+     - 1,967, 818
+     - 1,382, 405
    * - FINE_V, FINE_VC
-     - 705, 439
-     - 404, 127
+     - 945, 595
+     - 597, 222
    * - sense, gain, trigger
-     - 156, 150, 100
+     - 169, 175, 110
      - 53, 9, 18
    * - hyst, SEL
-     - 63, 155
-     - 10, 17
+     - 97, 133
+     - 11, 11

@@ -113,9 +113,11 @@ pending is not covered yet and stands in ``signoff/pending``.
      - serious
      - Extract resistance on the source and supply nets of the mirror arrays
        and use that netlist for temperature_error and nonlinearity.
-     - Not built: the linearizer is drawn and extracted for capacitance
-       only, and the channel rows still run on its schematic
-       (``linearizer_extracted_channel`` in ``signoff/pending``).
+     - Not built (``linearizer_wire_resistance`` in ``signoff/pending``).
+       The channel rows run on the extracted linearizer, for capacitance
+       only. Magic's resistance extraction of the line mirror gave 10,027
+       resistors, and its 936 fingers then no longer merge, which would
+       make every channel run three to four times slower.
    * - R12
      - The comparator's gain stage and Schmitt trigger regenerated on nodes
        of 2 fF or less, and every power-up transient through the decision
@@ -194,6 +196,33 @@ pending is not covered yet and stands in ``signoff/pending``.
        kept, and the dump diode of the multiplexer follows it.
      - ``make crossings`` (V(ISEL) 1.56 V at that crossing on the channel)
        and ``benches/output_mirror_window.sp`` (1.47 V at 12 µA).
+   * - R20
+     - With the extracted linearizer in the channel, Newton refused every
+       step from a power-up, because the hysteresis stack's inner nodes
+       were still recharging through weak-inversion devices at 50 µs.
+     - serious
+     - Every power-up is checked by Newton at its own temperature and
+       continued in 300 µs settling tails until Newton takes it. Magic's
+       per-finger devices are merged into devices of ``ng`` fingers
+       (``make extract``), so the extracted channel runs about as fast as
+       the schematic.
+     - Every channel row, now judged on the extracted linearizer;
+       ``tests/test_merge.py`` and ``tests/test_channel.py``.
+   * - R21
+     - The enable time at slow_cold and −40 °C grew from 16.3 to 22.2 µs
+       with the drawn block's wiring on FINE_P, FINE_PC and IP_LIN.
+     - serious
+     - The u_P reference carries 8 main units into 128 fine units.
+     - Row enable_settling (19.3 µs, extracted).
+   * - R22
+     - The drawn linearizer had no bench of its own, so its configuration
+       judged no row by simulation.
+     - minor
+     - The linearizer's bench (``pectherm.linesbench``) feeds the block
+       with ideal currents, sweeps it in DC from power-ups at both ends and
+       holds its step at the segment change to the segment_step limit.
+     - Row segment_step of the linearizer's configuration (extracted);
+       ``tests/test_measure.py`` for the step and hysteresis readings.
 
 2 Checked and sound
 ===================

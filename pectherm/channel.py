@@ -6,11 +6,11 @@
 ngspice finds no operating point of the channel from zero, and its fallbacks
 (gmin and source stepping, the transient operating point) can land on a dead
 core or a half-switched comparator. A walk therefore powers the channel up
-in one transient, writes its node voltages, and reaches every further
-temperature by Newton from the nodesets of the last accepted state. A step
-that needs a fallback, or that lands on a state whose comparator is not
-decided or whose core does not run, is refused, and that temperature is
-powered up in its own transient instead.
+in one transient, continues it until Newton at the same temperature accepts
+it, and reaches every further temperature by Newton from the nodesets of
+the last accepted state. A step that needs a fallback, or that lands on a
+state whose comparator is not decided or whose core does not run, is
+refused, and that temperature is powered up in its own transient instead.
 """
 
 import math
@@ -27,6 +27,9 @@ PTAT_RATIO = (0.9, 1.2)         # delta-VBE over kT/q ln 8 of a running core
 SEL_MARGIN = 0.05               # SEL within this of a rail, in volts
 GAIN_MARGIN = 0.3               # gain node within this of a rail
 SENSE_SPLIT = 0.9               # sense below this in the cold state, above in the hot
+SETTLE_SPAN = 300e-6            # length of one settling tail, in seconds
+SETTLE_STEP = "1u"              # step limit of a settling tail
+SETTLE_TAILS = 1                # settling tails before a power-up keeps its transient nodes
 
 PROBES = {
     "out":   "v(out)",
@@ -98,6 +101,11 @@ def anchored(path):
     lines = nodesets(path)
     names = [line[len(".nodeset v("):line.index(")")] for line in lines]
     return [f"Rnodeset{index} {name} 0 1e15" for index, name in enumerate(names)] + lines
+
+
+def held(path):
+    """.ic lines of a wrnodev file, which hold every node at the start of a transient."""
+    return [".ic" + line[len(".nodeset"):] for line in nodesets(path)]
 
 
 def echo_probes(label, reader):
@@ -180,8 +188,53 @@ def judge(values, temp, supply):
     return reasons
 
 
-def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
-    """A settled power-up at one temperature; its figures are always accepted.
+def solve(name, start, temp, setting):
+    """Readings and wrnodev file of Newton from the nodesets in start, or None if refused."""
+    nodes = os.path.join(folder(), name + ".ic")
+    sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
+    # Newton only: no gmin or source stepping and no transient operating
+    # point, so a refused step fails in seconds
+    control = ["optran 1 0 0 0 0 0", f"option temp={temp:g}", "op"]
+    control += echo_probes("point", at_point) + [f"wrnodev {nodes}"]
+    code, log = attempt(name, channel_deck("pectherm Newton step", setting, sources,
+                                           nodesets(start), control), timeout=300)
+    lowered = log.lower()
+    if code != 0 or "error" in lowered or any(note in lowered for note in FALLBACKS):
+        return None
+    return readings(log, "point"), nodes
+
+
+def settle(name, temp, setting, start):
+    """Readings and wrnodev file of a transient continued from the node voltages in start.
+
+    The .ic lines hold every node through the initial point, so the tail goes
+    on from the node voltages at which the last transient ended. That point
+    may need gmin stepping for the nodes inside the kit's devices, which the
+    .ic lines do not cover. Only the end of the tail is read.
+    """
+    nodes = os.path.join(folder(), name + ".ic")
+    sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
+    window = SETTLE_SPAN - 5e-6
+    control = [f"option temp={temp:g}", f"tran {SETTLE_STEP} {SETTLE_SPAN:.9g} {window:.9g} {SETTLE_STEP}"]
+    control += echo_probes("settled", averaged(window, SETTLE_SPAN)) + [f"wrnodev {nodes}"]
+    code, log = attempt(name, channel_deck("pectherm settling tail", setting, sources, held(start), control))
+    lowered = log.lower()
+    if code != 0 or "error" in lowered or "too small" in lowered:
+        raise MeasureError(f"settling tail {name} failed; see {name}.log")
+    values = readings(log, "settled")
+    if len(values) != len(PROBES):
+        raise MeasureError(f"settling tail {name}: readings missing")
+    return values, nodes
+
+
+def agrees(point, settled, temp, supply):
+    """Whether a DC point is a running, decided channel on the segment of a settled transient."""
+    half = 0.5 * supply
+    return not judge(point, temp, supply) and (point["sel"] > half) == (settled["sel"] > half)
+
+
+def ramp_up(name, temp, setting, max_steps):
+    """Readings and wrnodev file of a power-up transient.
 
     A power-up whose time step collapses is run again with a smaller step
     limit, because the comparator's regeneration stalls some of them.
@@ -201,24 +254,39 @@ def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
         values = readings(log, "settled")
         if len(values) != len(PROBES):
             raise MeasureError(f"power-up {label}: readings missing")
-        return State(temp, values, nodes, powered_up=True, notes=judge(values, temp, setting.supply))
+        return values, nodes
     raise MeasureError(f"power-up {name} failed; see {label}.log")
+
+
+def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
+    """A settled power-up at one temperature; its figures are always accepted.
+
+    The nodes kept for later Newton steps are those of Newton at the same
+    temperature from the end of the transient. Slow nodes can leave the
+    50 us state too far from the DC solution for Newton, so the transient is
+    continued in settling tails until Newton accepts it. In the drawn
+    comparator the inner nodes of the hysteresis stack are pulled down by
+    wiring capacitance while the supply ramps, and the stack recharges them
+    through weak-inversion devices for about 100 us. Where Newton refuses
+    every tail, the state keeps the nodes of its last transient.
+    """
+    values, nodes = ramp_up(name, temp, setting, max_steps)
+    for index in range(SETTLE_TAILS + 1):
+        if index > 0:
+            values, nodes = settle(f"{name}_settle_{index}", temp, setting, nodes)
+        solved = solve(f"{name}_dc_{index}", nodes, temp, setting)
+        if solved is not None and agrees(solved[0], values, temp, setting.supply):
+            nodes = solved[1]
+            break
+    return State(temp, values, nodes, powered_up=True, notes=judge(values, temp, setting.supply))
 
 
 def newton(name, start, temp, setting):
     """The state at temp by Newton from start's nodesets, or None if refused."""
-    nodes = os.path.join(folder(), name + ".ic")
-    sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
-    # Newton only: no gmin or source stepping and no transient operating
-    # point, so a refused step fails in seconds
-    control = ["optran 1 0 0 0 0 0", f"option temp={temp:g}", "op"]
-    control += echo_probes("point", at_point) + [f"wrnodev {nodes}"]
-    code, log = attempt(name, channel_deck("pectherm Newton step", setting, sources,
-                                           nodesets(start.nodes), control), timeout=300)
-    lowered = log.lower()
-    if code != 0 or "error" in lowered or any(note in lowered for note in FALLBACKS):
+    solved = solve(name, start.nodes, temp, setting)
+    if solved is None:
         return None
-    values = readings(log, "point")
+    values, nodes = solved
     if judge(values, temp, setting.supply):
         return None
     return State(temp, values, nodes)

@@ -19,8 +19,10 @@ from pectherm import channel, trim
 from pectherm.measure import MeasureError
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-CELLS = ["ptat_core", "converter_ota", "converter_stage", "line_mirror",
-         "current_comparator", "current_mux", "output_mirror"]
+CELLS = ["ptat_core", "converter_ota", "converter_stage", "output_mirror"]
+
+# the drawn cells, extracted with their fingers merged (make extract)
+DRAWN = ["line_mirror", "current_comparator", "current_mux"]
 
 # name: MOS, passives and HBT, temperatures, supply
 CROSSINGS = {
@@ -63,6 +65,11 @@ def netlist(path):
     with open(path, "w") as handle:
         for cell in CELLS:
             handle.write(f".include {os.path.abspath(f'cells/{cell}.spice')}\n")
+        for cell in DRAWN:
+            merged = os.path.abspath(f"build/merged/{cell}.spice")
+            if not os.path.exists(merged):
+                raise MeasureError(f"{merged} is missing; run make extract")
+            handle.write(f".include {merged}\n")
 
 
 def run_case(name, temp, setting):

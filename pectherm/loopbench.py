@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 from pectherm.measure import MeasureError, phase_margin, read_wrdata, column
-from pectherm.channel import anchored
+from pectherm.channel import anchored, held
 from pectherm.spice import check_newton, includes, run
 
 BOLTZMANN_EV = 8.617333e-5
@@ -40,6 +40,10 @@ CHANNEL = [
 # loop closed for the power-up
 CLOSED = ["Vdd vdd 0 pwl(0 0 10u {vdd})", "Ven ens 0 pwl(0 0 12u 0 12.02u {vdd})", "Ren ens en 1k",
           "Vbreak ota_out gate 0"]
+
+# the closed loop at its final supply, for settling tails
+STEADY = ["Vdd vdd 0 {vdd}", "Ven ens 0 {vdd}", "Ren ens en 1k", "Vbreak ota_out gate 0"]
+TAILS = 2
 
 # The inductor closes the loop at DC and opens it for AC; the test signal
 # enters through the capacitor.
@@ -64,14 +68,28 @@ def main():
             "meas tran ratio_end find ratio at=99u",
             "echo \"ptat_ratio $&ratio_end\"",
             f"wrnodev {settle}"]))
-        ac_log = run("loop_ac", deck("pectherm loop gain", temp, OPENED, anchored(settle), [
-            "ac dec 40 1 1g",
-            "let ratio = v(ota_out) / v(gate)",
-            "let gain_db = db(ratio)",
-            "let phase_deg = 180 / pi * cph(ratio)",
-            "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {os.path.join(folder, 'loop.dat')} gain_db phase_deg"]))
-        check_newton(ac_log, "loop_ac")
+        # Slow inner nodes can leave the 100 us state too far from DC for
+        # Newton; the transient then goes on in 300 us tails from where it ended.
+        nodes = settle
+        for tail in range(TAILS + 1):
+            if tail:
+                ended = nodes
+                nodes = os.path.join(folder, f"tail_{tail}.ic")
+                run(f"loop_tail_{tail}", deck("pectherm loop settling tail", temp, STEADY, held(ended), [
+                    "tran 1u 300u 0 1u", f"wrnodev {nodes}"]))
+            ac_log = run(f"loop_ac_{tail}", deck("pectherm loop gain", temp, OPENED, anchored(nodes), [
+                "ac dec 40 1 1g",
+                "let ratio = v(ota_out) / v(gate)",
+                "let gain_db = db(ratio)",
+                "let phase_deg = 180 / pi * cph(ratio)",
+                "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {os.path.join(folder, 'loop.dat')} gain_db phase_deg"]))
+            try:
+                check_newton(ac_log, f"loop_ac_{tail}")
+                break
+            except MeasureError:
+                if tail == TAILS:
+                    raise
         ratios = [float(line.split()[1]) for line in log.splitlines() if line.startswith("ptat_ratio ")]
         if len(ratios) != 1 or not np.isfinite(ratios[0]):
             raise MeasureError("no delta-VBE ratio in loop_settle.log")

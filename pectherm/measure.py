@@ -135,6 +135,53 @@ def segment_step(temp, volts, sel, vdd, reach=1.6):
 
 
 # ----------------------------------------------------------------------------
+# Linearizer alone
+# ----------------------------------------------------------------------------
+
+def selected_line(cold, hot, vdd, reach=1.6):
+    """Step and hysteresis of the linearizer's selected line current.
+
+    cold and hot are (teq, current, sel) of DC sweeps that hold one state each:
+    cold rising from -40 degC until the comparator leaves it, hot falling
+    from 125 degC until it leaves that. The step is the hot line less the cold
+    one where the rising sweep switches, in percent of the selected current's
+    change from -40 to 125 degC, which maps onto the output span.
+    """
+    cold = [np.asarray(values, dtype=float) for values in cold]
+    hot = [np.asarray(values, dtype=float) for values in hot]
+    for (temp, _, sel), name, level, start in ((cold, "cold", 1, TEMP_LOW), (hot, "hot", 0, TEMP_HIGH)):
+        if len(temp) < 10:
+            raise MeasureError(f"{name} sweep holds fewer than 10 points")
+        if abs(temp[0] - start) > 1e-6:
+            raise MeasureError(f"{name} sweep must start at {start:g} degC")
+        if np.any((sel > 0.5 * vdd) != bool(level)):
+            raise MeasureError(f"{name} sweep leaves the {name} state")
+    if np.any(np.diff(cold[0]) <= 0) or np.any(np.diff(hot[0]) >= 0):
+        raise MeasureError("cold sweep must rise and hot sweep fall")
+    if cold[0][-1] >= TEMP_HIGH - 1e-6 or hot[0][-1] <= TEMP_LOW + 1e-6:
+        raise MeasureError("a sweep crossed the whole range without switching")
+
+    rising = cold[0][-1] + 0.5 * (cold[0][-1] - cold[0][-2])
+    falling = hot[0][-1] + 0.5 * (hot[0][-1] - hot[0][-2])
+    near_cold = cold[0] >= rising - reach
+    near_hot = np.abs(hot[0] - rising) <= reach
+    if near_cold.sum() < 2 or near_hot.sum() < 2:
+        raise MeasureError("need two points or more of each line beside the switch")
+    line_cold = np.polyfit(cold[0][near_cold], cold[1][near_cold], 1)
+    line_hot = np.polyfit(hot[0][near_hot], hot[1][near_hot], 1)
+    span = hot[1][0] - cold[1][0]
+    if span <= 0:
+        raise MeasureError("selected current does not rise with temperature")
+    jump = np.polyval(line_hot, rising) - np.polyval(line_cold, rising)
+    return {
+        "step_pct": jump / span * 100.0,
+        "switch_c": rising,
+        "hysteresis_c": rising - falling,
+        "span_ua": span,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Enable settling
 # ----------------------------------------------------------------------------
 

@@ -176,3 +176,45 @@ def test_wrdata_reader_rejects_garbled_file(tmp_path):
 
 def test_command_line_fails_on_missing_file(tmp_path):
     assert measure.main(["transfer", str(tmp_path / "none.dat"), "3.3"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Linearizer alone
+# ----------------------------------------------------------------------------
+
+def branches(step, up=68.0, down=66.0):
+    """Cold and hot DC sweeps of two lines of 10 nA/C, hot offset by step."""
+    cold_temp = np.arange(-40.0, up, 0.25)
+    hot_temp = np.arange(125.0, down, -0.25)
+    cold = (cold_temp, 5.0 + 0.01 * cold_temp, np.full(cold_temp.shape, VDD))
+    hot = (hot_temp, 5.0 + step + 0.01 * hot_temp, np.zeros(hot_temp.shape))
+    return cold, hot
+
+
+def test_selected_line_step_and_hysteresis():
+    cold, hot = branches(0.0165)
+    figures = measure.selected_line(cold, hot, VDD)
+    span = (5.0165 + 1.25) - (5.0 - 0.4)
+    assert figures["span_ua"] == pytest.approx(span, rel=1e-9)
+    assert figures["step_pct"] == pytest.approx(0.0165 / span * 100.0, rel=1e-6)
+    assert figures["switch_c"] == pytest.approx(67.875, abs=1e-9)
+    assert figures["hysteresis_c"] == pytest.approx(67.875 - 66.125, abs=1e-9)
+
+
+def test_selected_line_negative_step_keeps_sign():
+    cold, hot = branches(-0.02)
+    assert measure.selected_line(cold, hot, VDD)["step_pct"] < 0
+
+
+def test_selected_line_refuses_sweep_that_leaves_its_state():
+    cold, hot = branches(0.0)
+    sel = cold[2].copy()
+    sel[-3] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.selected_line((cold[0], cold[1], sel), hot, VDD)
+
+
+def test_selected_line_refuses_sweep_without_switch():
+    cold, hot = branches(0.0, up=125.25)
+    with pytest.raises(measure.MeasureError):
+        measure.selected_line(cold, hot, VDD)
