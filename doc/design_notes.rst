@@ -297,8 +297,9 @@ of MOS, passive and HBT corners that no signoff corner holds, and reads it
 after 50 µs. A case passes when the core runs (ΔVBE ratio 0.9 to 1.1), the
 comparator is decided, V(ISEL) is at least 0.9 V, both line nodes stay
 between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
-10 °C of the ideal line. The table below gives the run on this revision
-(schematic); every case passes.
+10 °C of the ideal line. The table below gives the run on this revision,
+with the extracted linearizer (merged fingers) and the other blocks as
+schematics. Every case passes.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +317,7 @@ between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
      - 1.041
      - 1.558
      - 1.520, 1.527
-     - 1.0013
+     - 1.0014
    * - ff MOS, bcs passives and HBT, 125 °C
      - 125
      - 3.0
@@ -337,7 +338,7 @@ between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
      - 1.012
      - 2.386
      - 2.383, 2.373
-     - 0.1728
+     - 0.1727
    * - ff MOS, wcs passives and HBT
      - 125
      - 3.3
@@ -358,7 +359,7 @@ between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
      - 1.041
      - 1.809
      - 1.773, 1.780
-     - 1.0044
+     - 1.0045
 
 4 Linearizer area
 =================

@@ -326,15 +326,18 @@ def dc_sweep(name, start, stop, step_c, setting):
 
     The sweep ends at the first point that Newton does not reach, which on
     the way down from the hot side is where the hot state ends. Points that
-    are not a running, decided channel are left out.
+    are not a running, decided channel are left out. A sweep that reaches
+    stop leaves its node voltages there, so its last state can start a
+    further sweep.
     """
     data = os.path.join(folder(), name + ".dat")
+    nodes = os.path.join(folder(), name + ".ic")
     sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
     step_c = -abs(step_c) if stop < start.temp else abs(step_c)
     control = ["optran 1 0 0 0 0 0", f"dc temp {start.temp:g} {stop:g} {step_c:g}"]
     control += [f"let r_{key} = {probe}" for key, probe in PROBES.items()]
     control += ["set wr_singlescale", "set wr_vecnames",
-                f"wrdata {data} " + " ".join(f"r_{key}" for key in PROBES)]
+                f"wrdata {data} " + " ".join(f"r_{key}" for key in PROBES), f"wrnodev {nodes}"]
     code, log = attempt(name, channel_deck("pectherm DC sweep", setting, sources,
                                            anchored(start.nodes), control), timeout=600)
     if not os.path.exists(data):
@@ -352,6 +355,9 @@ def dc_sweep(name, start, stop, step_c, setting):
         temp, values = numbers[0], dict(zip(PROBES, numbers[1:]))
         if not judge(values, temp, setting.supply):
             states.append(State(temp, values, ""))
+    ended = len(rows) > 1 and abs(float(rows[-1][0]) - stop) < 0.5 * abs(step_c)
+    if ended and code == 0 and "aborted" not in log and states and states[-1].temp == float(rows[-1][0]):
+        states[-1] = State(states[-1].temp, states[-1].values, nodes)
     return states
 
 

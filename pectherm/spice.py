@@ -11,8 +11,9 @@ from pectherm.measure import MeasureError
 
 LEVELS = ("cells/vbe_converter.spice", "cells/linearizer.spice", "cells/pectherm.spice")
 
-# a transient with a 50 ns step limit, whose limit a retry may cut
-STEP_LIMIT = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+0[ \t]+)50n[ \t]*$", re.MULTILINE)
+# a transient with a step limit in ns, which a retry may cut
+STEP_LIMIT = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+0[ \t]+)(\d+)n[ \t]*$", re.MULTILINE)
+RETRY_LIMITS = (50, 20, 10)
 
 # ngspice's notes when Newton fails and it falls back to another operating point
 FALLBACKS = ("gmin stepping", "source stepping", "transient op")
@@ -25,17 +26,23 @@ def includes():
     return lines + [f".include {os.path.join(root, level)}" for level in LEVELS]
 
 
+def cut_step_limits(text, limit):
+    """The deck with every transient's step limit cut to at most limit ns."""
+    return STEP_LIMIT.sub(lambda found: f"{found.group(1)}{min(int(found.group(2)), limit)}n", text)
+
+
 def run(name, text):
     """Run one deck; any error, stall or failed measure raises.
 
     A transient whose time step collapses is run again with its step limit
-    cut from 50 ns to 20 ns, then 10 ns, because the comparator's
-    regeneration stalls some power-ups.
+    cut to 50 ns, 20 ns, then 10 ns, because the comparator's regeneration
+    stalls some power-ups.
     """
-    limits = ("50n", "20n", "10n") if STEP_LIMIT.search(text) else ("50n",)
+    own = [int(found.group(2)) for found in STEP_LIMIT.finditer(text)]
+    limits = [None] + [limit for limit in RETRY_LIMITS if own and limit < max(own)]
     for limit in limits:
-        deck = STEP_LIMIT.sub(lambda match: match.group(1) + limit, text)
-        label = name if limit == "50n" else f"{name}_{limit}"
+        deck = text if limit is None else cut_step_limits(text, limit)
+        label = name if limit is None else f"{name}_{limit}n"
         path = os.path.join(os.environ["SIGNOFF_DIR"], label)
         with open(path + ".sp", "w") as handle:
             handle.write(deck)

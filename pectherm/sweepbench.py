@@ -71,11 +71,17 @@ def segment_change(setting):
         probes.append(step(f"cold_{index}", low, low.temp - offset, setting))
 
     # the hot line from the hot side, in fine steps down to the switch-over,
-    # from the nearest hot state that a DC sweep starts from
+    # from the nearest hot state that a DC sweep starts from; a far start is
+    # first brought near in 1 degC steps
     starts = sorted((state for state in states if state.nodes and not is_cold(state, setting.supply)),
                     key=lambda state: state.temp)
+    near_temp = high_temp + HOT_REACH + 1.0
     hot_line = []
     for index, start in enumerate(starts):
+        if start.temp > near_temp + 1.0:
+            approach = dc_sweep(f"hot_approach_{index}", start, near_temp, 1.0, setting)
+            if approach and approach[-1].nodes and not is_cold(approach[-1], setting.supply):
+                start = approach[-1]
         hot_line = [state for state in dc_sweep(f"hot_line_{index}", start, high_temp, HOT_STEP, setting)
                     if not is_cold(state, setting.supply) and high_temp <= state.temp <= high_temp + HOT_REACH]
         if len(hot_line) >= 2:

@@ -43,8 +43,9 @@ def test_newton_operating_point_passes():
     spice.check_newton("Circuit: * pectherm loop gain\nptat_ratio 1.0236\n", "loop_ac")
 
 
-def test_step_limit_retry_finds_only_50ns_transients():
-    text = "  tran 100n 80u 0 50n\ntran 20n 110u 0 20n\ntran 100n 5.4e-05 0 50n\n"
-    cut = spice.STEP_LIMIT.sub(lambda match: match.group(1) + "20n", text)
-    assert cut == "  tran 100n 80u 0 20n\ntran 20n 110u 0 20n\ntran 100n 5.4e-05 0 20n\n"
-    assert not spice.STEP_LIMIT.search("tran 20n 110u 0 20n\n")
+def test_step_limit_retry_cuts_and_never_raises_a_limit():
+    text = "  tran 100n 80u 0 50n\ntran 20n 110u 0 20n\ntran 100n 6.5e-04 0 200n\n"
+    cut = spice.cut_step_limits(text, 20)
+    assert cut == "  tran 100n 80u 0 20n\ntran 20n 110u 0 20n\ntran 100n 6.5e-04 0 20n\n"
+    assert spice.cut_step_limits(text, 50) == "  tran 100n 80u 0 50n\ntran 20n 110u 0 20n\ntran 100n 6.5e-04 0 50n\n"
+    assert not spice.STEP_LIMIT.search("tran 1u 300u 0 1u\n")

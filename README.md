@@ -80,8 +80,10 @@ order.
 Two commands do all the set-up on a fresh machine with the tools below. The
 first runs the main job, the untrimmed transfer curve at the typical corner.
 The second passes the tests: it runs pytest, draws the linearizer
-(`make layout`), and then `signoff run` on the channel's configuration and on
-the linearizer's.
+(`make layout`), extracts it and merges the parallel fingers of its netlists
+(`make extract`), and then runs `signoff run` on the channel's configuration
+and on the linearizer's. Both need the drawn linearizer, because every
+channel bench simulates its extracted netlist.
 
 ```
 make transfer
@@ -109,7 +111,7 @@ The table below lists where each part of the design lives.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the generated line parameters and the fit table |
 | `benches/` | plain ngspice testbenches |
-| `pectherm/` | the fitting script, the trim procedure, the command testbenches and the bench measurements |
+| `pectherm/` | the fitting script, the trim procedure, the command testbenches, the bench measurements and the finger merge of extracted netlists |
 | `layout/` | the Magic script that draws the linearizer, and the script of its picture |
 | `signoff/` | the sign-off configurations (channel and drawn linearizer), the copied limits and the pending list |
 | `tests/` | pytest tests, their own inputs in `tests/cases/` and the planted faults |
