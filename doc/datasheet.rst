@@ -100,13 +100,14 @@ reading of the sign that the part needs, stops the procedure with an error.
 4 Characteristics
 =================
 
-The characteristics below are from schematic simulations with the corner
-models of the PDK, from the whole ``.ci/run`` on a fresh clone of commit
-2df7933, with the fitted line counts. Each result is the worst over the
-corners and samples that its row names. The three corners are tt (3.3 V,
-27 °C), slow_cold (ss with wcs passives and HBT, 3.0 V, −40 °C) and fast_hot
-(ff with bcs passives and HBT, 3.6 V, 125 °C). The mismatch runs are made at
-tt with fixed seeds.
+The characteristics below are from simulations with the corner models of the
+PDK, from the whole ``.ci/run`` on a fresh clone of commit 46a6a7f, with the
+fitted line counts. The linearizer is its extracted layout (capacitance only,
+parallel fingers merged) and the other blocks are schematics. Each result is
+the worst over the corners and samples that its row names. The three corners
+are tt (3.3 V, 27 °C), slow_cold (ss with wcs passives and HBT, 3.0 V,
+−40 °C) and fast_hot (ff with bcs passives and HBT, 3.6 V, 125 °C). The
+mismatch runs are made at tt with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -117,49 +118,49 @@ tt with fixed seeds.
      - Result
    * - Supply current, 3.3 V, 27 °C, tt
      - ≤ 150 µA
-     - 85.1 µA
+     - 86.1 µA
    * - Output within 1 % after EN rises
      - ≤ 20 µs
-     - 16.3 µs worst (slow_cold, −40 °C)
+     - 19.3 µs worst (slow_cold, −40 °C)
    * - Output settled after EN at the segment change and above it
      - ≤ 20 µs
-     - 11.7 µs, SEL changes at most once
+     - 13.2 µs, SEL changes at most once
    * - Untrimmed slope, tt
      - 4.85 to 5.15 mV/°C
      - 5.003 mV/°C
    * - Smallest local slope
      - ≥ 4.0 mV/°C
-     - 4.905 mV/°C
+     - 4.906 mV/°C
    * - Nonlinearity against the best-fit line, tt
      - ≤ 0.5 % of span
-     - 0.151 %
+     - 0.157 %
    * - Segment changes in a rising sweep
      - exactly 1
      - 1, every corner
    * - Output step at the segment change, 3σ
      - ±1.0 % of span
-     - 0.508 % (30 samples)
+     - 0.460 % (30 samples)
    * - Error after trim, −40 to 125 °C
      - ±2.0 °C
-     - 0.354 °C worst corner, 0.660 °C worst of 10 samples
+     - 0.382 °C worst corner, 0.592 °C worst of 10 samples
    * - Shift after trim, 3.0 to 3.6 V
      - ≤ 0.5 °C
-     - 0.065 °C
+     - 0.068 °C
    * - Largest step of one trim code
      - ≤ 0.3 °C
-     - 0.208 °C
+     - 0.210 °C
    * - Trim range left at the chosen codes
      - ≥ 0 LSB
-     - 125.2 LSB, 83.8 LSB worst of 10 samples
+     - 125.3 LSB, 84.7 LSB worst of 10 samples
    * - Converter loop phase margin
      - ≥ 45°
-     - not measured at slow_cold and 125 °C (pending)
+     - 64.2° worst of 8 runs; not measured at slow_cold and 125 °C (pending)
    * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
      - 0.9 to 1.1
-     - 2 of 6 start-up runs stall (pending)
+     - 1.012 to 1.041
    * - Largest npn13G2 VCE, 3.6 V
      - ≤ 1.5 V
-     - not measured at tt, where the transient stalls (pending)
+     - 0.815 V (slow_cold)
    * - GAIN step, range
      - —
      - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
@@ -181,26 +182,29 @@ one kit device per unit finger. The NMOS reference and both lines' β legs
 form one common-centroid array with a dummy at each end of every column, the
 PMOS reference and a legs another, and the comparator and multiplexer sit
 beside them. The drawn block passes DRC (KLayout deck) and LVS in signoff's
-linearizer configuration, and covers 117,734 µm² (extracted layout), against
-a 20,000 µm² budget that it does not meet. The other blocks
-are not drawn.
+linearizer configuration, and covers 127,500 µm² (extracted layout), against
+a 20,000 µm² budget that it does not meet. The other blocks are not drawn.
 
 .. image:: layout.png
    :width: 100%
 
-The extraction (capacitance only) added 675 and 781 fF to the cold and hot
-line nodes and 100 to 160 fF to the comparator's decision nodes, read on an
-earlier drawing of 102,777 µm² with smaller fine references. The channel
-rows are judged with the schematic linearizer, because the Newton steps of
-the testbenches do not converge on the extracted one yet.
+The block is extracted for capacitance only, and ``make extract`` merges the
+fingers that share all four nets into one device each, 99 devices in place
+of 1,229. Every channel bench simulates these netlists for the three drawn
+cells. The extraction adds 698 and 866 fF to the cold and hot line nodes,
+2.0 pF to FINE_P and 1.5 pF to IP_LIN, and 100 to 180 fF to the comparator's
+decision nodes. Wire resistance is not extracted.
 
 6 Verification
 ==============
 
 ``make test`` runs the pytest tests of the fitting script, the trim
-procedure, the channel state checks and the bench measurements, draws the
-linearizer, and then runs ``signoff run`` on ``signoff/pectherm.toml`` and
-on ``signoff/linearizer.toml``. Every row of the specification has its
+procedure, the channel state checks, the finger merge and the bench
+measurements, draws and extracts the linearizer, and then runs ``signoff
+run`` on ``signoff/pectherm.toml`` and on ``signoff/linearizer.toml``. The
+linearizer's own bench feeds the extracted block with ideal currents and
+holds the step of its selected line at the segment change to the
+segment_step limit. Every row of the specification has its
 bench. The rows that are not met or could not be measured, and the parts not
 built yet (the Verilog-A model and its planted fault), stand in
 ``signoff/pending`` with their reasons. The crossing runs (``make

@@ -127,7 +127,7 @@ pending is not covered yet and stands in ``signoff/pending``.
        ``upper`` and ``lower``, as a deliberate filter.
      - Transfer bench at all 34 temperatures at every corner; rows
        enable_settling and comparator_decision (EN at the segment change and
-       2, 5 and 10 °C above it, 13.8 to 14.0 µs at tt, decision bench).
+       2, 5 and 10 °C above it, 13.2 µs worst, extracted, decision bench).
    * - R13
      - Figures and AC analyses came from ngspice's fallback operating point,
        which ran on a core that had not started.
@@ -163,9 +163,10 @@ pending is not covered yet and stands in ``signoff/pending``.
        20,000 µm² budget that must also hold dummies and wiring.
      - minor
      - The gain-stage load is 4 fine units (was 16). The fine references
-       were cut to 2 main units into 32 and restored to 4 into 64, because
-       the output then settled in 21 µs at slow_cold. The drawn linearizer
-       covers 117,734 µm², mostly pitch and wiring.
+       were cut to 2 main units into 32 and restored, because the output
+       then settled in 21 µs at slow_cold, and the u_P reference now carries
+       8 into 128 for the extracted block (R21). The drawn linearizer covers
+       127,495 µm², mostly pitch and wiring.
      - Row area of the linearizer configuration, pending
        (``linearizer:spec:area``).
    * - R17

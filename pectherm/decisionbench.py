@@ -38,33 +38,29 @@ def enable_run(name, temp, setting):
     return measure.read_wrdata(data)
 
 
-def main():
+def figures():
     setting = Setting(float(os.environ["SIGNOFF_VDD"]))
-    figures = {}
-    try:
-        low, high, _ = segment_change(setting)
-        switch = 0.5 * (low.temp + high.temp)
-        figures["switch_c"] = switch
-        settles, changes = [], []
-        for offset in ABOVE:
-            data = enable_run(f"enable_{offset:g}", switch + offset, setting)
-            time = measure.column(data, "time")
-            start = measure.crossing_time(time, measure.column(data, "en"), 0.5 * setting.supply)
-            settle = measure.settle_time(time, measure.column(data, "out"), start) * 1e6
-            count = measure.count_switches(measure.column(data, "sel"), setting.supply)
-            figures[f"settle_us_{offset:g}"] = settle
-            figures[f"sel_changes_{offset:g}"] = count
-            settles.append(settle)
-            changes.append(count)
-        figures["settle_us"] = float(np.max(settles))
-        figures["sel_changes"] = int(np.max(changes))
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        print(f"decision bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    low, high, _ = segment_change(setting)
+    switch = 0.5 * (low.temp + high.temp)
+    results = {"switch_c": switch}
+    settles, changes = [], []
+    for offset in ABOVE:
+        data = enable_run(f"enable_{offset:g}", switch + offset, setting)
+        time = measure.column(data, "time")
+        start = measure.crossing_time(time, measure.column(data, "en"), 0.5 * setting.supply)
+        settle = measure.settle_time(time, measure.column(data, "out"), start) * 1e6
+        count = measure.count_switches(measure.column(data, "sel"), setting.supply)
+        results[f"settle_us_{offset:g}"] = settle
+        results[f"sel_changes_{offset:g}"] = count
+        settles.append(settle)
+        changes.append(count)
+    results["settle_us"] = float(np.max(settles))
+    results["sel_changes"] = int(np.max(changes))
+    return results
 
+
+def main():
+    return measure.report("decision bench", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

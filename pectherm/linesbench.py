@@ -21,7 +21,7 @@ import os
 import sys
 
 from pectherm.channel import anchored, attempt
-from pectherm.measure import MeasureError, column, read_wrdata, selected_line
+from pectherm.measure import MeasureError, column, read_wrdata, report, selected_line
 from pectherm.spice import check_newton, run
 
 PTAT = 4e-6
@@ -84,18 +84,14 @@ def sweep(name, start, stop):
     return [column(table, key) for key in ("teq", "isel_ua", "sel")]
 
 
-def main():
-    try:
-        cold = sweep("lines_cold", -40.0, 125.0)
-        hot = sweep("lines_hot", 125.0, -40.0)
-        figures = selected_line(cold, hot, float(os.environ["SIGNOFF_VDD"]))
-    except (MeasureError, KeyError, OSError, ValueError) as error:
-        print(f"lines bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def figures():
+    cold = sweep("lines_cold", -40.0, 125.0)
+    hot = sweep("lines_hot", 125.0, -40.0)
+    return selected_line(cold, hot, float(os.environ["SIGNOFF_VDD"]))
 
+
+def main():
+    return report("lines bench", figures)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -242,9 +242,20 @@ def phase_margin(freq, gain_db, phase_deg):
 # Command line
 # ----------------------------------------------------------------------------
 
-def _print(figures):
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def report(label, compute):
+    """Print the figures that compute returns, or its error; the exit code."""
+    try:
+        figures = compute()
+    except (MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
 
 
 def main(argv=None):
@@ -259,14 +270,14 @@ def main(argv=None):
         vdd = float(args[2] if len(args) > 2 else os.environ["SIGNOFF_VDD"])
         data = read_wrdata(path)
         if bench == "transfer":
-            _print(transfer(column(data, "temp"), column(data, "out"), column(data, "sel"), vdd))
+            print_figures(transfer(column(data, "temp"), column(data, "out"), column(data, "sel"), vdd))
         elif bench == "step":
             temp, out, sel = column(data, "temp"), column(data, "out"), column(data, "sel")
-            _print({"step_pct": segment_step(temp, out, sel, vdd)})
+            print_figures({"step_pct": segment_step(temp, out, sel, vdd)})
         elif bench == "enable":
             time, out, enable = column(data, "time"), column(data, "out"), column(data, "en")
             start = crossing_time(time, enable, 0.5 * vdd)
-            _print({"settle_us": settle_time(time, out, start) * 1e6, "final_v": float(out[-1])})
+            print_figures({"settle_us": settle_time(time, out, start) * 1e6, "final_v": float(out[-1])})
         else:
             raise MeasureError(f"unknown bench {bench}")
     except (OSError, ValueError, KeyError) as error:

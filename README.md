@@ -39,36 +39,40 @@ The channel has four blocks under the top cell `pectherm`.
 
 ## 2 Results
 
-The figures below are from the schematic, from the whole `.ci/run` on a fresh
-clone of commit 2df7933 (`signoff run`, the worst value over the corners and
-samples that each row names). The linearizer is drawn and passes DRC and LVS,
-but the channel rows still run on its schematic (see `signoff/pending`). A
-row that is not met, or not measured at every corner, stands in
-`signoff/pending` with its reason.
+The figures below are from the whole `.ci/run` on a fresh clone of commit
+46a6a7f (`signoff run`, the worst value over the corners and samples that
+each row names). The linearizer is drawn, and every channel row runs on its
+extracted netlist (capacitance only, parallel fingers merged); the other
+blocks are schematics. A row that is not met, or not measured at every
+corner, stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt | schematic, transfer bench |
-| function_monotonic | ≥ 4.0 mV/°C | 4.905 worst | schematic, transfer bench |
-| function_segments | exactly 1 | 1 at every corner | schematic, transfer bench |
-| nonlinearity | ≤ 0.5 % of span | 0.151 % at tt | schematic, transfer bench |
-| segment_step | ±1.0 % of span, 3σ | 0.508 % (30 samples at tt) | schematic, step bench |
-| temperature_error | ≤ 2.0 °C | 0.354 °C worst of three corners | schematic, trim bench |
-| temperature_error_mismatch | ≤ 2.0 °C | 0.660 °C worst of 10 samples | schematic, trim bench |
-| supply_shift | ≤ 0.5 °C | 0.065 °C worst | schematic, trim bench |
-| trim_step | ≤ 0.3 °C | 0.208 °C worst | schematic, trim bench |
-| trim_range, trim_range_mismatch | ≥ 0 LSB | 125.2 LSB; 83.8 LSB worst of 10 samples | schematic, trim bench |
-| enable_settling | ≤ 20 µs | 16.3 µs worst (slow_cold, −40 °C) | schematic, enable bench |
-| supply_current | ≤ 150 µA | 85.1 µA at tt | schematic, supply bench |
-| comparator_decision (own) | ≤ 20 µs | 11.7 µs | schematic, decision bench |
-| hysteresis_hold (own) | ≤ 1 change | 1 | schematic, decision bench |
-| hbt_vce | ≤ 1.5 V | not measured at tt (transient stalls), see `signoff/pending` | schematic, stress bench |
-| loop_stability | ≥ 45° | not measured at slow_cold, 125 °C, see `signoff/pending` | schematic, loop bench |
-| core_startup | 0.9 to 1.1 | 2 of 6 runs stall, see `signoff/pending` | schematic, start-up bench |
+| function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt | extracted linearizer, transfer bench |
+| function_monotonic | ≥ 4.0 mV/°C | 4.906 worst | extracted linearizer, transfer bench |
+| function_segments | exactly 1 | 1 at every corner | extracted linearizer, transfer bench |
+| nonlinearity | ≤ 0.5 % of span | 0.157 % at tt | extracted linearizer, transfer bench |
+| segment_step | ±1.0 % of span, 3σ | 0.460 % (30 samples at tt) | extracted linearizer, step bench |
+| temperature_error | ≤ 2.0 °C | 0.382 °C worst of three corners | extracted linearizer, trim bench |
+| temperature_error_mismatch | ≤ 2.0 °C | 0.592 °C worst of 10 samples | extracted linearizer, trim bench |
+| supply_shift | ≤ 0.5 °C | 0.068 °C worst | extracted linearizer, trim bench |
+| trim_step | ≤ 0.3 °C | 0.210 °C worst | extracted linearizer, trim bench |
+| trim_range, trim_range_mismatch | ≥ 0 LSB | 125.3 LSB; 84.7 LSB worst of 10 samples | extracted linearizer, trim bench |
+| enable_settling | ≤ 20 µs | 19.3 µs worst (slow_cold, −40 °C) | extracted linearizer, enable bench |
+| supply_current | ≤ 150 µA | 86.1 µA at tt | extracted linearizer, supply bench |
+| hbt_vce | ≤ 1.5 V | 0.815 V worst (slow_cold, 3.6 V) | extracted linearizer, stress bench |
+| loop_stability | ≥ 45° | 64.2° worst of 8 runs; not measured at slow_cold, 125 °C, see `signoff/pending` | extracted linearizer, loop bench |
+| core_startup | 0.9 to 1.1 | 1.012 to 1.041 in all 6 runs | extracted linearizer, start-up bench |
 | model_agreement | ≤ 0.3 % of span | the model is not built | see `signoff/pending` |
-| linearizer area (own) | ≤ 20,000 µm² | 117,734 µm² | extracted layout, linearizer configuration |
+| comparator_decision (own) | ≤ 20 µs | 13.2 µs | extracted linearizer, decision bench |
+| hysteresis_hold (own) | ≤ 1 change | 1 | extracted linearizer, decision bench |
+| linearizer segment_step (own) | ±1.0 % | 0.009 % worst corner | extracted linearizer, lines bench |
+| linearizer area (own) | ≤ 20,000 µm² | 127,495 µm² | extracted layout, linearizer configuration |
 
-That run took 1,893 s on 8 cores, over the 30-minute aim.
+That run took 1,771 s on 8 cores, just under the 30-minute aim. Its
+linearizer configuration ended SIGNOFF FAIL only because the layout fault's
+build step extracted the patched layout, which the extraction refuses; the
+fault now rebuilds the layout alone and is caught by LVS.
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
