@@ -101,7 +101,7 @@ reading of the sign that the part needs, stops the procedure with an error.
 =================
 
 The characteristics below are from simulations with the corner models of the
-PDK, from the whole ``.ci/run`` on a fresh clone of commit 46a6a7f, with the
+PDK, from the whole ``.ci/run`` on a fresh clone of commit ba90fa7, with the
 fitted line counts. The linearizer is its extracted layout (capacitance only,
 parallel fingers merged) and the other blocks are schematics. Each result is
 the worst over the corners and samples that its row names. The three corners

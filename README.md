@@ -40,7 +40,7 @@ The channel has four blocks under the top cell `pectherm`.
 ## 2 Results
 
 The figures below are from the whole `.ci/run` on a fresh clone of commit
-46a6a7f (`signoff run`, the worst value over the corners and samples that
+ba90fa7 (`signoff run`, the worst value over the corners and samples that
 each row names). The linearizer is drawn, and every channel row runs on its
 extracted netlist (capacitance only, parallel fingers merged); the other
 blocks are schematics. A row that is not met, or not measured at every
@@ -69,10 +69,10 @@ corner, stands in `signoff/pending` with its reason.
 | linearizer segment_step (own) | ±1.0 % | 0.009 % worst corner | extracted linearizer, lines bench |
 | linearizer area (own) | ≤ 20,000 µm² | 127,495 µm² | extracted layout, linearizer configuration |
 
-That run took 1,771 s on 8 cores, just under the 30-minute aim. Its
-linearizer configuration ended SIGNOFF FAIL only because the layout fault's
-build step extracted the patched layout, which the extraction refuses; the
-fault now rebuilds the layout alone and is caught by LVS.
+That run took 1,891 s on 8 cores, over the 30-minute aim, with one other
+ngspice process running beside it. The run of the commit before it, with the
+same figures and nothing beside it, took 1,771 s. Both configurations ended
+SIGNOFF OPEN, and both planted faults (Q2 and the layout's β leg) were caught.
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
