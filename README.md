@@ -69,10 +69,14 @@ corner, stands in `signoff/pending` with its reason.
 | linearizer segment_step (own) | ±1.0 % | 0.009 % worst corner | extracted linearizer, lines bench |
 | linearizer area (own) | ≤ 20,000 µm² | 127,495 µm² | extracted layout, linearizer configuration |
 
-That run took 1,891 s on 8 cores, over the 30-minute aim, with one other
-ngspice process running beside it. The run of the commit before it, with the
-same figures and nothing beside it, took 1,771 s. Both configurations ended
-SIGNOFF OPEN, and both planted faults (Q2 and the layout's β leg) were caught.
+That run took 1,891 s on 8 cores, with one other ngspice process running
+beside it. Three more whole runs with the same figures took 1,771 s (commit
+46a6a7f), 1,908 s (6fd3e6d) and 1,984 s (9221d91), the last two with nothing
+beside them, so the 30-minute aim is not held. Over 1,100 s of each run go to
+the 13 trim runs (about 8,000 CPU-seconds), and the decision runs, which
+signoff starts last, leave the end of the run on one to three cores. Both
+configurations ended SIGNOFF OPEN in every run, and both planted faults (Q2
+and the layout's β leg) were caught.
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
