@@ -72,8 +72,8 @@ corner, stands in `signoff/pending` with its reason.
 That run took 1,891 s on 8 cores, with one other ngspice process running
 beside it. Three more whole runs with the same figures took 1,771 s (commit
 46a6a7f), 1,908 s (6fd3e6d) and 1,984 s (9221d91), the last two with nothing
-beside them, so the 30-minute aim is not held. Over 1,100 s of each run go to
-the 13 trim runs (about 8,000 CPU-seconds), and the decision runs, which
+beside them, so the 30-minute aim is not held. The 13 trim runs (about 8,000
+CPU-seconds) fill the first 1,300 s of the spec group, and the decision runs, which
 signoff starts last, leave the end of the run on one to three cores. Both
 configurations ended SIGNOFF OPEN in every run, and both planted faults (Q2
 and the layout's β leg) were caught.
