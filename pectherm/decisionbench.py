@@ -62,5 +62,6 @@ def figures():
 def main():
     return measure.report("decision bench", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -93,5 +93,6 @@ def figures():
 def main():
     return report("lines bench", figures)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 from pectherm.measure import MeasureError, phase_margin, read_wrdata, column
-from pectherm.channel import anchored, held
+from pectherm.channel import SETTLE_SPAN, SETTLE_STEP, anchored, held
 from pectherm.spice import check_newton, includes, run
 
 BOLTZMANN_EV = 8.617333e-5
@@ -76,7 +76,7 @@ def main():
                 ended = nodes
                 nodes = os.path.join(folder, f"tail_{tail}.ic")
                 run(f"loop_tail_{tail}", deck("pectherm loop settling tail", temp, STEADY, held(ended), [
-                    "tran 1u 300u 0 1u", f"wrnodev {nodes}"]))
+                    f"tran {SETTLE_STEP} {SETTLE_SPAN:.9g} 0 {SETTLE_STEP}", f"wrnodev {nodes}"]))
             ac_log = run(f"loop_ac_{tail}", deck("pectherm loop gain", temp, OPENED, anchored(nodes), [
                 "ac dec 40 1 1g",
                 "let ratio = v(ota_out) / v(gate)",
