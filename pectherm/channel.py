@@ -30,6 +30,9 @@ SENSE_SPLIT = 0.9               # sense below this in the cold state, above in t
 SETTLE_SPAN = 300e-6            # length of one settling tail, in seconds
 SETTLE_STEP = "1u"              # step limit of a settling tail
 SETTLE_TAILS = 1                # settling tails before a power-up keeps its transient nodes
+MOVE_SPAN = 40e-6               # length of a transient that moves a state to new codes or supply
+MOVE_STEP = "200n"              # its step limit
+MOVE_EDGE = 1e-6                # ramp of the supply and code pins in it
 
 PROBES = {
     "out":   "v(out)",
@@ -75,19 +78,24 @@ class Setting:
 # Decks
 # ----------------------------------------------------------------------------
 
-def code_lines(setting):
+def code_lines(setting, before=None):
+    """Code pin sources, each ramping from its level in before where that is given."""
     lines = []
-    for name, level in zip(PIN_NAMES, setting.pins()):
-        lines += [f"V{name} {name}s 0 {{supply*{level}}}", f"R{name} {name}s {name} 1k"]
+    for index, (name, level) in enumerate(zip(PIN_NAMES, setting.pins())):
+        source = f"{{supply*{level}}}"
+        if before is not None:
+            start = before.supply * before.pins()[index]
+            source = f"pwl(0 {start:g} {MOVE_EDGE:.9g} {{supply*{level}}})"
+        lines += [f"V{name} {name}s 0 {source}", f"R{name} {name}s {name} 1k"]
     return lines
 
 
-def channel_deck(title, setting, sources, extra, control):
+def channel_deck(title, setting, sources, extra, control, before=None):
     lines = [f"* {title}"] + includes() + [f".param supply = {setting.supply:g}"] + sources
     lines += ["Ren ens en 1k",
               "xdut vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm",
               "Cload out 0 5p"]
-    lines += code_lines(setting) + extra + [".control"] + control + [".endc", ".end"]
+    lines += code_lines(setting, before) + extra + [".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -204,20 +212,27 @@ def solve(name, start, temp, setting):
     return readings(log, "point"), nodes
 
 
-def settle(name, temp, setting, start):
+def settle(name, temp, setting, start, before=None, span=SETTLE_SPAN, max_step=SETTLE_STEP):
     """Readings and wrnodev file of a transient continued from the node voltages in start.
 
     The .ic lines hold every node through the initial point, so the tail goes
     on from the node voltages at which the last transient ended. That point
     may need gmin stepping for the nodes inside the kit's devices, which the
-    .ic lines do not cover. Only the end of the tail is read.
+    .ic lines do not cover. Only the end of the tail is read. Where start
+    was taken at the supply and codes of before, those ramp to the ones of
+    setting in the first microsecond; stepped at once, they stall the
+    transient at its first point at 125 C.
     """
     nodes = os.path.join(folder(), name + ".ic")
     sources = ["Vdd vdd 0 {supply}", "Ven ens 0 {supply}"]
-    window = SETTLE_SPAN - 5e-6
-    control = [f"option temp={temp:g}", f"tran {SETTLE_STEP} {SETTLE_SPAN:.9g} {window:.9g} {SETTLE_STEP}"]
-    control += echo_probes("settled", averaged(window, SETTLE_SPAN)) + [f"wrnodev {nodes}"]
-    code, log = attempt(name, channel_deck("pectherm settling tail", setting, sources, held(start), control))
+    if before is not None:
+        ramp = f"pwl(0 {before.supply:g} {MOVE_EDGE:.9g} {{supply}})"
+        sources = [f"Vdd vdd 0 {ramp}", f"Ven ens 0 {ramp}"]
+    window = span - 5e-6
+    control = [f"option temp={temp:g}", f"tran {max_step} {span:.9g} {window:.9g} {max_step}"]
+    control += echo_probes("settled", averaged(window, span)) + [f"wrnodev {nodes}"]
+    code, log = attempt(name, channel_deck("pectherm settling tail", setting, sources, held(start), control,
+                                           before))
     lowered = log.lower()
     if code != 0 or "error" in lowered or "too small" in lowered:
         raise MeasureError(f"settling tail {name} failed; see {name}.log")
@@ -271,6 +286,11 @@ def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
     every tail, the state keeps the nodes of its last transient.
     """
     values, nodes = ramp_up(name, temp, setting, max_steps)
+    return checked(name, temp, setting, values, nodes)
+
+
+def checked(name, temp, setting, values, nodes):
+    """The state that a transient ended in, with the nodes of Newton where it accepts them."""
     for index in range(SETTLE_TAILS + 1):
         if index > 0:
             values, nodes = settle(f"{name}_settle_{index}", temp, setting, nodes)
@@ -279,6 +299,26 @@ def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
             nodes = solved[1]
             break
     return State(temp, values, nodes, powered_up=True, notes=judge(values, temp, setting.supply))
+
+
+def move(name, start, before, setting, for_steps=True):
+    """start, taken at the supply and codes of before, moved to those of setting.
+
+    The channel goes on from start's node voltages in a short transient at
+    the same temperature, which costs a fraction of a power-up. A state for
+    later Newton steps is then checked as a power-up is. A move that fails
+    or lands on a state that is not a running, decided channel is replaced
+    by a power-up.
+    """
+    try:
+        values, nodes = settle(name, start.temp, setting, start.nodes, before, MOVE_SPAN, MOVE_STEP)
+    except MeasureError:
+        return power_up(name + "_up", start.temp, setting)
+    if judge(values, start.temp, setting.supply):
+        return power_up(name + "_up", start.temp, setting)
+    if for_steps:
+        return checked(name, start.temp, setting, values, nodes)
+    return State(start.temp, values, nodes, powered_up=True)
 
 
 def newton(name, start, temp, setting):
@@ -365,7 +405,7 @@ def is_cold(state, supply):
     return state.sel > 0.5 * supply
 
 
-def sweep(name, temps, setting):
+def sweep(name, temps, setting, origin=None):
     """States of a rising temperature sweep at temps (ascending).
 
     The cold segment is walked up by Newton from a power-up at the lowest
@@ -374,15 +414,24 @@ def sweep(name, temps, setting):
     highest temperature, which holds the hot state down to where it ends.
     Below that, or where the sweep does not start, Newton steps go on from
     the last state with nodes, and a temperature they do not reach is
-    powered up on its own.
+    powered up on its own. Given origin, the setting and the cold and hot
+    end states of an earlier sweep over the same temperatures, those end
+    states are moved to this setting in place of the power-ups.
     """
+    def end(label, temp, index):
+        if origin is None or origin[index] is None:
+            return power_up(f"{name}_{label}", temp, setting)
+        if origin[index].temp != temp:
+            raise MeasureError(f"sweep {name}: end state at {origin[index].temp:g} degC, not {temp:g}")
+        return move(f"{name}_{label}", origin[index], origin[0], setting)
+
     temps = list(temps)
-    first = power_up(f"{name}_cold", temps[0], setting)
+    first = end("cold", temps[0], 1)
     states = [first] + newton_walk(f"{name}_up", first, temps[1:], setting)
     if len(states) == len(temps):
         return states, None
     rest = temps[len(states):]
-    hot = power_up(f"{name}_hot", rest[-1], setting)
+    hot = end("hot", rest[-1], 2)
     swept = {round(state.temp, 6): state for state in dc_sweep(f"{name}_down", hot, rest[0], 1.0, setting)
              if not is_cold(state, setting.supply)}
 

@@ -3,13 +3,14 @@
 # ============================================================================
 """Command testbench of the trim rows, run by signoff for each corner and sample.
 
-The first ngspice runs take the trim readings: the nominal codes, which give
-the sign of OFFS, then an OFFS code of that sign. pectherm.trim turns them
-into codes, a read-back at the chosen codes may move OFFS by one, and further
-runs on the same header and netlist sweep the trimmed channel over
-temperature and supply and read OUT on both sides of every binary carry of
-GAIN and OFFS. Each reading is taken from a settled transient,
-because the channel has no DC operating point that ngspice finds from zero.
+The first two ngspice runs take the trim readings, one power-up at each trim
+temperature at nominal codes that then steps OFFS to either sign.
+pectherm.trim turns them into codes, a read-back at the chosen codes may move
+OFFS by one, and further runs on the same header and netlist sweep the
+trimmed channel over temperature and supply and read OUT on both sides of
+every binary carry of GAIN and OFFS. Each reading is taken from a settled
+transient or from Newton steps from one, because the channel has no DC
+operating point that ngspice finds from zero.
 """
 
 import os
@@ -19,7 +20,7 @@ import sys
 import numpy as np
 
 from pectherm import trim
-from pectherm.channel import Setting, power_up, sweep
+from pectherm.channel import Setting, State, move, sweep
 from pectherm.measure import MeasureError
 from pectherm.spice import includes, run
 
@@ -131,50 +132,58 @@ def settled(label, start, stop):
             f"echo \"reading {label} $&out_v\""]
 
 
-def trim_points_run(name, corner_vdd, gain, offs):
-    """OUT from one settled power-up at each trim temperature, with static codes."""
-    setting = Setting(corner_vdd, gain, offs)
-    return [trim.Reading(temp, offs, power_up(f"trim_{name}_{temp:g}", temp, setting).out)
-            for temp in trim.TRIM_TEMPS]
-
-
 def readings_run(corner_vdd):
-    """Nominal codes, which give the sign, then nominal and OFFS of that sign, at both trim temperatures."""
-    first = trim_points_run("sign", corner_vdd, trim.GAIN_NOMINAL, 0)
-    code = trim.reading_code({reading.temp_c: reading.volts for reading in first})
+    """Nominal codes and OFFS of either sign at both trim temperatures.
 
-    settings = [("nominal", trim.GAIN_NOMINAL, 0), ("other", trim.GAIN_NOMINAL, code)]
-    control = [f"foreach t {' '.join(f'{t:g}' for t in trim.TRIM_TEMPS)}", "  option temp=$t",
-               "  tran 100n 80u 0 50n"]
-    control += ["  " + line for line in settled("nominal_$t", 45e-6, 50e-6) + settled("other_$t", 75e-6, 80e-6)]
-    control += ["  destroy all", "end"]
-    values = parse_readings(run("trim_read", deck("pectherm trim readings", corner_vdd,
-                                                  stepped_pins(settings, corner_vdd, 20e-6, 30e-6), control)))
-    readings = []
+    Each trim temperature is one power-up at nominal codes that then steps
+    OFFS to +32 and -32, and the state in which it ends starts the read-back.
+    """
+    settings = [("nominal", trim.GAIN_NOMINAL, 0), ("positive", trim.GAIN_NOMINAL, trim.OFFS_READ),
+                ("negative", trim.GAIN_NOMINAL, -trim.OFFS_READ)]
+    start, dwell = 20e-6, 30e-6
+    stop = start + dwell * len(settings)
+    readings, ends = [], {}
     for temp in trim.TRIM_TEMPS:
-        readings.append(trim.Reading(temp, 0, values[f"nominal_{temp:g}"]))
-        readings.append(trim.Reading(temp, code, values[f"other_{temp:g}"]))
-    return readings
+        name = f"trim_read_{temp:g}"
+        nodes = os.path.join(os.environ["SIGNOFF_DIR"], name + ".ic")
+        control = [f"option temp={temp:g}", f"tran 100n {stop:.9g} 0 50n"]
+        for index, (label, _, _) in enumerate(settings):
+            end = start + (index + 1) * dwell
+            control += settled(label, end - 5e-6, end)
+        control += [f"wrnodev {nodes}"]
+        values = parse_readings(run(name, deck("pectherm trim readings", corner_vdd,
+                                               stepped_pins(settings, corner_vdd, start, dwell), control)))
+        for label, _, offs in settings:
+            readings.append(trim.Reading(temp, offs, values[label]))
+        ends[temp] = State(temp, values, nodes)
+    return readings, ends, Setting(corner_vdd, *settings[-1][1:])
 
 
-def readback_run(solution, corner_vdd):
-    """OUT at the chosen codes at both trim temperatures."""
-    return trim_points_run("readback", corner_vdd, solution.gain, solution.offs)
+def readback_run(solution, corner_vdd, ends, before):
+    """OUT at the chosen codes at both trim temperatures, moved from the reading states."""
+    setting = Setting(corner_vdd, solution.gain, solution.offs)
+    return [trim.Reading(temp, solution.offs, move(f"trim_readback_{temp:g}", state, before, setting,
+                                                   for_steps=False).out)
+            for temp, state in ends.items()]
 
 
 def sweeps_run(solution, corner_vdd):
     """The trimmed channel at every supply, and the untrimmed one, over temperature.
 
-    Each sweep is a power-up at each end with Newton steps and a DC sweep
-    between them (pectherm.channel).
+    The trimmed sweep at the corner's supply powers up at each end, with
+    Newton steps and a DC sweep between them (pectherm.channel). The other
+    sweeps move its end states to their own supply or codes.
     """
     temps = np.arange(*SWEEP)
     temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
-    sweeps = {}
-    for supply in sorted(set(SUPPLIES) | {corner_vdd}):
-        states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs))
+    trimmed = Setting(corner_vdd, solution.gain, solution.offs)
+    states, hot = sweep(f"sweep_{corner_vdd:g}", temps, trimmed)
+    origin = (trimmed, states[0], hot)
+    sweeps = {corner_vdd: np.array([state.out for state in states])}
+    for supply in sorted(set(SUPPLIES) - {corner_vdd}):
+        states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs), origin)
         sweeps[supply] = np.array([state.out for state in states])
-    nominal, _ = sweep("nominal", temps, Setting(corner_vdd))
+    nominal, _ = sweep("nominal", temps, Setting(corner_vdd), origin)
     return temps, sweeps, np.array([state.out for state in nominal])
 
 
@@ -237,8 +246,9 @@ def parse_readings(log):
 def main():
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        solution = trim.solve(readings_run(corner_vdd))
-        readback = readback_run(solution, corner_vdd)
+        readings, ends, before = readings_run(corner_vdd)
+        solution = trim.solve(readings)
+        readback = readback_run(solution, corner_vdd, ends, before)
         chosen = solution.offs
         solution = trim.corrected(solution, readback)
         temps, sweeps, nominal = sweeps_run(solution, corner_vdd)
