@@ -65,7 +65,8 @@ All digital pins are static 3.3 V CMOS inputs.
 
 The part is read at 25 °C and at 110 °C, in either order, as listed in the
 following table. The sinking (positive) and sourcing (negative) offset legs
-have units of their own, so the unit is read on the sign that the part needs.
+have units of their own, so both units are read, and the trim uses the one
+of the sign that the part needs.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +79,8 @@ have units of their own, so the unit is read on the sign that the part needs.
      - OUT at 25 and 110 °C at the nominal codes (GAIN 128, OFFS 0)
      - gain, and the sign of the OFFS code
    * - 2
-     - OUT at both temperatures at OFFS +32 or −32, of that sign
-     - the offset unit of that sign on this part
+     - OUT at both temperatures at OFFS +32 and at OFFS −32
+     - the offset unit of either sign on this part
    * - 3
      - ``python3 -m pectherm.trim READINGS.json``
      - GAIN and OFFS codes, with the distance of the unrounded codes inside
@@ -96,6 +97,8 @@ with c the signed OFFS code and u the offset unit of its sign. The gain
 follows from the difference of the two nominal readings and the offset from
 both, for the rounded gain. A missing, repeated or garbled reading, or no
 reading of the sign that the part needs, stops the procedure with an error.
+A test flow that reads one sign only in step 2 takes its code from
+``pectherm.trim.reading_code`` and the readings of step 1.
 
 4 Characteristics
 =================

@@ -288,6 +288,25 @@ Each failure below is given with its cause and its fix.
    * - LU.a in tall PMOS columns.
      - Taps every 10 units can be more than 20 µm apart.
      - Taps are placed by height, at most 16 µm apart.
+   * - Newton at new codes or a new supply, from the nodesets of a settled
+       state at the same temperature, was refused in 7 of 9 trials (tt,
+       OFFS ±32 at 25 °C, 3.0 V at −40 and 125 °C, nominal codes at −40
+       and 125 °C).
+     - The offset legs' steering nodes (``xout.source``,
+       ``xselect.dump_source``) are held only by switches that are off,
+       and Newton threw them to hundreds of volts.
+     - A state is moved to new codes or supply by a 40 µs transient from its
+       node voltages (``pectherm.channel.move``), then checked by Newton as
+       a power-up is. The trim readings, the read-back and the sweeps at
+       other supplies and at nominal codes use moves instead of power-ups,
+       and the trim bench at tt runs in 4.2 min instead of 6.4.
+   * - That transient stalled at its first point at 125 °C when the codes
+       went from GAIN 127, OFFS 1 to GAIN 128, OFFS 0 (tt).
+     - The code pins stepped at once while every node was held at its old
+       voltage.
+     - The supply and code pins ramp from their old levels over 1 µs. At
+       −40 and 125 °C the Newton points of moved states equal those of
+       power-ups to the 1 µV printed (tt, four trials).
 
 3 Crossing runs
 ===============

@@ -10,7 +10,8 @@ in one transient, continues it until Newton at the same temperature accepts
 it, and reaches every further temperature by Newton from the nodesets of
 the last accepted state. A step that needs a fallback, or that lands on a
 state whose comparator is not decided or whose core does not run, is
-refused, and that temperature is powered up in its own transient instead.
+refused, and the last state is moved to that temperature in a short
+transient instead.
 """
 
 import math
@@ -289,9 +290,9 @@ def power_up(name, temp, setting, max_steps=("50n", "20n", "10n")):
     return checked(name, temp, setting, values, nodes)
 
 
-def checked(name, temp, setting, values, nodes):
+def checked(name, temp, setting, values, nodes, tails=SETTLE_TAILS):
     """The state that a transient ended in, with the nodes of Newton where it accepts them."""
-    for index in range(SETTLE_TAILS + 1):
+    for index in range(tails + 1):
         if index > 0:
             values, nodes = settle(f"{name}_settle_{index}", temp, setting, nodes)
         solved = solve(f"{name}_dc_{index}", nodes, temp, setting)
@@ -301,24 +302,27 @@ def checked(name, temp, setting, values, nodes):
     return State(temp, values, nodes, powered_up=True, notes=judge(values, temp, setting.supply))
 
 
-def move(name, start, before, setting, for_steps=True):
-    """start, taken at the supply and codes of before, moved to those of setting.
+def move(name, start, before, setting, temp=None, for_steps=True):
+    """start moved to the supply and codes of setting, and to temp.
 
-    The channel goes on from start's node voltages in a short transient at
-    the same temperature, which costs a fraction of a power-up. A state for
-    later Newton steps is then checked as a power-up is. A move that fails
-    or lands on a state that is not a running, decided channel is replaced
-    by a power-up.
+    before is the setting at which start was taken, or None where it is
+    setting itself. The channel goes on from start's node voltages in a
+    short transient, which costs a fraction of a power-up and keeps the
+    comparator's state. A state for later Newton steps is then offered to
+    Newton once; its slow nodes had settled in start, so no settling tail
+    follows. A move that fails or lands on a state that is not a running,
+    decided channel is replaced by a power-up.
     """
+    temp = start.temp if temp is None else temp
     try:
-        values, nodes = settle(name, start.temp, setting, start.nodes, before, MOVE_SPAN, MOVE_STEP)
+        values, nodes = settle(name, temp, setting, start.nodes, before, MOVE_SPAN, MOVE_STEP)
     except MeasureError:
-        return power_up(name + "_up", start.temp, setting)
-    if judge(values, start.temp, setting.supply):
-        return power_up(name + "_up", start.temp, setting)
+        return power_up(name + "_up", temp, setting)
+    if judge(values, temp, setting.supply):
+        return power_up(name + "_up", temp, setting)
     if for_steps:
-        return checked(name, start.temp, setting, values, nodes)
-    return State(start.temp, values, nodes, powered_up=True)
+        return checked(name, temp, setting, values, nodes, tails=0)
+    return State(temp, values, nodes, powered_up=True)
 
 
 def newton(name, start, temp, setting):
@@ -343,10 +347,17 @@ def reach(name, start, temp, setting, halvings=3):
     return reach(name + "r", middle, temp, setting, halvings - 1)
 
 
-def step(name, start, temp, setting):
-    """Newton steps from start, or a power-up at temp where they are refused."""
-    state = reach(name, start, temp, setting)
-    return state if state is not None else power_up(name + "_up", temp, setting)
+def step(name, start, temp, setting, halvings=3):
+    """Newton steps from start, or start moved to temp in a transient where they are refused.
+
+    Newton from nodesets is refused at some temperatures of the hot state
+    (110 to 125 C at tt and on mismatch samples) even from a settled state,
+    and halving the step does not help there. A 40 us transient from the
+    nodes of a state 15 C away reads the same output as the DC sweep to 1 uV
+    (tt, 125 to 110 and 95 C).
+    """
+    state = reach(name, start, temp, setting, halvings)
+    return state if state is not None else move(name + "_move", start, None, setting, temp, for_steps=False)
 
 
 def newton_walk(name, start, temps, setting):
@@ -401,6 +412,14 @@ def dc_sweep(name, start, stop, step_c, setting):
     return states
 
 
+def write_states(path, states):
+    """Table of states by temperature: temp, out and sel."""
+    with open(path, "w") as handle:
+        handle.write("temp out sel\n")
+        for state in sorted(states, key=lambda item: item.temp):
+            handle.write(f"{state.temp:.6g} {state.out:.9g} {state.sel:.6g}\n")
+
+
 def is_cold(state, supply):
     return state.sel > 0.5 * supply
 
@@ -414,7 +433,7 @@ def sweep(name, temps, setting, origin=None):
     highest temperature, which holds the hot state down to where it ends.
     Below that, or where the sweep does not start, Newton steps go on from
     the last state with nodes, and a temperature they do not reach is
-    powered up on its own. Given origin, the setting and the cold and hot
+    moved to in a transient. Given origin, the setting and the cold and hot
     end states of an earlier sweep over the same temperatures, those end
     states are moved to this setting in place of the power-ups.
     """
@@ -435,11 +454,11 @@ def sweep(name, temps, setting, origin=None):
     swept = {round(state.temp, 6): state for state in dc_sweep(f"{name}_down", hot, rest[0], 1.0, setting)
              if not is_cold(state, setting.supply)}
 
-    # where the DC sweep ends early, Newton steps or power-ups go on down
+    # where the DC sweep ends early, Newton steps or moves go on down
     down, anchor = [hot], hot
     for index, temp in enumerate(rest[-2::-1]):
         found = swept.get(round(temp, 6))
         if found is None:
-            found = anchor = step(f"{name}_fill_{index:02d}", anchor, temp, setting)
+            found = anchor = step(f"{name}_fill_{index:02d}", anchor, temp, setting, halvings=0)
         down.append(found)
     return states + down[::-1], hot

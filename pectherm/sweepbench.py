@@ -19,7 +19,7 @@ import sys
 import numpy as np
 
 from pectherm import measure
-from pectherm.channel import Setting, dc_sweep, is_cold, newton, step, sweep
+from pectherm.channel import Setting, dc_sweep, is_cold, newton, step, sweep, write_states
 from pectherm.measure import MeasureError
 
 TRANSFER_TEMPS = np.arange(-40.0, 125.1, 5.0)
@@ -30,17 +30,10 @@ HOT_STEP = 0.25
 HOT_REACH = 1.5
 
 
-def write(path, states):
-    with open(path, "w") as handle:
-        handle.write("temp out sel\n")
-        for state in sorted(states, key=lambda item: item.temp):
-            handle.write(f"{state.temp:.6g} {state.out:.9g} {state.sel:.6g}\n")
-
-
 def transfer(setting):
     states, _ = sweep("transfer", TRANSFER_TEMPS, setting)
     data = os.path.join(os.environ["SIGNOFF_DIR"], "transfer.dat")
-    write(data, states)
+    write_states(data, states)
     figures = measure.transfer([s.temp for s in states], [s.out for s in states],
                                [s.sel for s in states], setting.supply)
     return figures, states
@@ -105,7 +98,7 @@ def main(argv=None):
             figures, states = transfer(setting)
         else:
             low, high, states = segment_change(setting)
-            write(os.path.join(os.environ["SIGNOFF_DIR"], "step.dat"), states)
+            write_states(os.path.join(os.environ["SIGNOFF_DIR"], "step.dat"), states)
             figures = {"step_pct": measure.segment_step([s.temp for s in states], [s.out for s in states],
                                                         [s.sel for s in states], setting.supply),
                        "switch_c": 0.5 * (low.temp + high.temp)}

@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 from pectherm import trim
-from pectherm.channel import Setting, State, move, sweep
+from pectherm.channel import Setting, State, move, sweep, write_states
 from pectherm.measure import MeasureError
 from pectherm.spice import includes, run
 
@@ -176,14 +176,18 @@ def sweeps_run(solution, corner_vdd):
     """
     temps = np.arange(*SWEEP)
     temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
+    folder = os.environ["SIGNOFF_DIR"]
     trimmed = Setting(corner_vdd, solution.gain, solution.offs)
     states, hot = sweep(f"sweep_{corner_vdd:g}", temps, trimmed)
+    write_states(os.path.join(folder, f"trimmed_{corner_vdd:g}.dat"), states)
     origin = (trimmed, states[0], hot)
     sweeps = {corner_vdd: np.array([state.out for state in states])}
     for supply in sorted(set(SUPPLIES) - {corner_vdd}):
         states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs), origin)
+        write_states(os.path.join(folder, f"trimmed_{supply:g}.dat"), states)
         sweeps[supply] = np.array([state.out for state in states])
     nominal, _ = sweep("nominal", temps, Setting(corner_vdd), origin)
+    write_states(os.path.join(folder, "untrimmed.dat"), nominal)
     return temps, sweeps, np.array([state.out for state in nominal])
 
 
