@@ -433,16 +433,14 @@ def sweep(name, temps, setting, origin=None):
     highest temperature, which holds the hot state down to where it ends.
     Below that, or where the sweep does not start, Newton steps go on from
     the last state with nodes, and a temperature they do not reach is
-    moved to in a transient. Given origin, the setting and the cold and hot
-    end states of an earlier sweep over the same temperatures, those end
-    states are moved to this setting in place of the power-ups.
+    moved to in a transient. Given origin, the setting of two earlier
+    states and those states, one cold and one hot, they are moved to this
+    setting and to the end temperatures in place of the power-ups.
     """
     def end(label, temp, index):
         if origin is None or origin[index] is None:
             return power_up(f"{name}_{label}", temp, setting)
-        if origin[index].temp != temp:
-            raise MeasureError(f"sweep {name}: end state at {origin[index].temp:g} degC, not {temp:g}")
-        return move(f"{name}_{label}", origin[index], origin[0], setting)
+        return move(f"{name}_{label}", origin[index], origin[0], setting, temp)
 
     temps = list(temps)
     first = end("cold", temps[0], 1)

@@ -4,7 +4,9 @@
 """Command testbench of the trim rows, run by signoff for each corner and sample.
 
 The first two ngspice runs take the trim readings, one power-up at each trim
-temperature at nominal codes that then steps OFFS to either sign.
+temperature at nominal codes that then steps OFFS to either sign. They are
+the bench's only power-ups: every later state is moved from them in a short
+transient or reached by Newton.
 pectherm.trim turns them into codes, a read-back at the chosen codes may move
 OFFS by one, and further runs on the same header and netlist sweep the
 trimmed channel over temperature and supply and read OUT on both sides of
@@ -167,18 +169,20 @@ def readback_run(solution, corner_vdd, ends, before):
             for temp, state in ends.items()]
 
 
-def sweeps_run(solution, corner_vdd):
+def sweeps_run(solution, corner_vdd, ends, before):
     """The trimmed channel at every supply, and the untrimmed one, over temperature.
 
-    The trimmed sweep at the corner's supply powers up at each end, with
-    Newton steps and a DC sweep between them (pectherm.channel). The other
-    sweeps move its end states to their own supply or codes.
+    The trimmed sweep at the corner's supply moves the reading states at 25
+    and 110 degC to its codes and to each end, with Newton steps and a DC
+    sweep between them (pectherm.channel). The other sweeps move its end
+    states to their own supply or codes.
     """
     temps = np.arange(*SWEEP)
     temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
     folder = os.environ["SIGNOFF_DIR"]
     trimmed = Setting(corner_vdd, solution.gain, solution.offs)
-    states, hot = sweep(f"sweep_{corner_vdd:g}", temps, trimmed)
+    cold_temp, hot_temp = trim.TRIM_TEMPS
+    states, hot = sweep(f"sweep_{corner_vdd:g}", temps, trimmed, (before, ends[cold_temp], ends[hot_temp]))
     write_states(os.path.join(folder, f"trimmed_{corner_vdd:g}.dat"), states)
     origin = (trimmed, states[0], hot)
     sweeps = {corner_vdd: np.array([state.out for state in states])}
@@ -255,7 +259,7 @@ def main():
         readback = readback_run(solution, corner_vdd, ends, before)
         chosen = solution.offs
         solution = trim.corrected(solution, readback)
-        temps, sweeps, nominal = sweeps_run(solution, corner_vdd)
+        temps, sweeps, nominal = sweeps_run(solution, corner_vdd, ends, before)
         values = steps_run(solution, corner_vdd)
         gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
         offs_pairs = [(values[f"offs_{s * a}"], values[f"offs_{s * b}"])
