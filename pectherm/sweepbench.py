@@ -7,10 +7,11 @@
 
 Both sweep the channel at nominal codes as pectherm.channel does, from a
 power-up at each end of the range and Newton steps between, so SEL follows
-a rising sweep. The step bench sweeps in 10 degC steps to find the segment
-change, bisects it to 0.1 degC by Newton from the last cold state, reads
-two more cold points below it, and takes the hot line above it from a DC
-sweep in 0.25 degC steps down from the hot side.
+a rising sweep. The step bench sweeps from 0 to 90 degC in 10 degC steps to
+find the segment change, bisects it to 0.1 degC by Newton from the last cold
+state, reads two more cold points below it, and takes the hot line above it
+from a DC sweep in 0.25 degC steps down from the nearest hot state that lies
+far enough above the change.
 """
 
 import os
@@ -23,7 +24,7 @@ from pectherm.channel import Setting, dc_sweep, is_cold, newton, step, sweep, wr
 from pectherm.measure import MeasureError
 
 TRANSFER_TEMPS = np.arange(-40.0, 125.1, 5.0)
-COARSE_TEMPS = np.arange(-40.0, 125.1, 10.0)
+COARSE_TEMPS = np.arange(0.0, 90.1, 10.0)     # the change lies near 45 degC at every corner
 RESOLUTION = 0.1
 SIDE_POINTS = (0.5, 1.0)
 HOT_STEP = 0.25
@@ -66,9 +67,11 @@ def segment_change(setting):
     # the hot line from the hot side, in fine steps down to the switch-over,
     # from the nearest hot state that a DC sweep starts from; a far start is
     # first brought near in 1 degC steps
-    starts = sorted((state for state in states if state.nodes and not is_cold(state, setting.supply)),
-                    key=lambda state: state.temp)
     near_temp = high_temp + HOT_REACH + 1.0
+    starts = sorted((state for state in states if state.nodes and not is_cold(state, setting.supply)
+                     and state.temp >= high_temp + HOT_REACH), key=lambda state: state.temp)
+    if not starts:
+        raise MeasureError("no hot state with nodes above the switch-over")
     hot_line = []
     for index, start in enumerate(starts):
         if start.temp > near_temp + 1.0:
