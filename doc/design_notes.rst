@@ -308,6 +308,43 @@ Each failure below is given with its cause and its fix.
        −40 and 125 °C the Newton points of moved states equal those of
        power-ups to the 1 µV printed (tt, four trials).
 
+   * - The step bench read one point of the hot line at tt, then fell back
+       to a far start, when its coarse grid held a hot state at 45 °C, just
+       above the change at 44.96 °C.
+     - The hot line was swept down from the nearest hot state with nodes,
+       however close to the change it lay.
+     - The hot line starts only from states at least 1.5 °C above the
+       change. The coarse grid runs from 0 to 90 °C, which holds the change
+       of every corner.
+   * - Newton was refused in the linearizer's own cold state from 40 to
+       44 °C at fast_hot, even in 0.02 °C steps, and the model's block
+       simulations needed 13 power-ups (169 s).
+     - The Schmitt trigger's idle node (``upper``) is set only by leakage
+       there, and Newton moves it between solutions while the comparator
+       keeps its state.
+     - Where Newton is refused, the block is moved 0.3 °C on in a 40 µs
+       transient from its node voltages, which keeps the state (checked on
+       SEL). The parameters are unchanged and the block simulations take
+       85 s at fast_hot.
+   * - The block sweep at fast_hot read a rising switch below the falling
+       one.
+     - A Newton failure inside a state was taken for its end.
+     - An end is accepted only where the comparator's gain or sense node
+       jumps by more than 0.2 V on the last step.
+   * - An operating point of the Verilog-A model inside the hysteresis band
+       landed on the unstable middle solution of the comparator node
+       (s = −0.0025 at 45.0 °C).
+     - Newton finds any root of the bistable node equation.
+     - A ``$limit`` function keeps Newton on the state it came from until
+       that state has vanished, and picks the side of the threshold where
+       there is none yet. ngspice does not flag the transient's operating
+       point as static, so the limit keys on ``$abstime`` = 0.
+   * - Channel runs under a configuration with capitals in its name lost
+       their wrnodev files.
+     - ngspice lowercases the paths in a control section, and the channel
+       writes absolute paths.
+     - Configuration names are lowercase (pectherm, linearizer, records).
+
 3 Crossing runs
 ===============
 

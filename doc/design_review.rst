@@ -225,6 +225,33 @@ pending is not covered yet and stands in ``signoff/pending``.
      - Row segment_step of the linearizer's configuration (extracted);
        ``tests/test_measure.py`` for the step and hysteresis readings.
 
+   * - R23
+     - A comparator threshold leg one unit off (20 fine I_P units for 19)
+       moved the segment change from 44.6 to 35.2 °C at tt, while every
+       transfer row (nonlinearity 0.198 %) and model_agreement (0.041 %)
+       still held, so no row of the plan caught it.
+     - serious
+     - The model bench prints the breakpoint that the block simulations
+       give, and an own row holds it between 40 and 50 °C.
+     - Row model_breakpoint; fault ``comparator_threshold_leg``.
+   * - R24
+     - The model's OFFS unit is linear in temperature, while the unit
+       current of the output mirror curves, which leaves about 0.33 mV at
+       OFFS ±127 (block simulation at tt).
+     - minor
+     - None in the model. model_agreement is judged at nominal codes, and
+       the trim bench reads the transistors at their own codes.
+     - Printed as the output mirror's fit residual (fit_output_uv).
+   * - R25
+     - The line coefficients fitted to the block simulations are not the
+       leg ratios (β of 2.748 for the cold line against 2.875 drawn),
+       because I_P, I_V and a constant are nearly collinear over one
+       segment.
+     - minor
+     - Each line of the model is fitted on, and used on, its own segment
+       alone. The fit residual of the lines is 1.4 µV at OUT or less.
+     - Row model_agreement at every corner; ``tests/test_blocks.py``.
+
 2 Checked and sound
 ===================
 

@@ -437,6 +437,25 @@ LINE_PROBES = {"i_sel": "i(visel)", "sel": "v(sel)", "sense": "v(xdut.xcompare.s
                "gain": "v(xdut.xcompare.gain)"}
 
 
+def ends_by_moves(name, lines, nodes, inside, outside, cold, supply):
+    """The last two held temperatures, a finest step apart, where only moves reach the end.
+
+    nodes hold the state at inside, and a move to outside left it. The gap
+    is halved by moves from the last state held, down to the finest step.
+    """
+    finest = LINE_STEPS_C[-1]
+    for index in range(32):
+        if abs(outside - inside) <= finest + 1e-9:
+            return [inside - math.copysign(finest, outside - inside), inside]
+        middle = 0.5 * (inside + outside)
+        carried = move(f"{name}_end_{index:02d}", lines, nodes, middle)
+        if (node_voltages(carried)["sel"] > 0.5 * supply) == cold:
+            inside, nodes = middle, carried
+        else:
+            outside = middle
+    raise MeasureError(f"{name}: the end of the state was not narrowed down")
+
+
 def held_state(table, cold, supply):
     """The leading points of a sweep that still hold its state."""
     holds = (table["sel"] > 0.5 * supply) == cold
@@ -495,14 +514,16 @@ def line_sweep(params, supply, levels, name, cold):
             # node at fast_hot, 40 to 44 degC) can fold while the comparator
             # holds its state, and Newton then fails at the finest step too,
             # or even at the temperature of a move. The state is moved a
-            # little further on in a transient.
+            # little further on in a transient. Where the move leaves it, on
+            # mismatch samples near the end of the hot state, the end is
+            # narrowed down by moves alone.
             grid = LINE_STEPS_C[1]
-            origin = direction * grid * math.ceil((direction * origin + MOVE_C) / grid - 1e-6)
-            nodes = move(f"{label}_move", lines, nodes, origin)
-            if (node_voltages(nodes)["sel"] > 0.5 * supply) != cold:
-                raise MeasureError(f"{label}_move: the state ended between {last:g} and {origin:g} degC, "
-                                   f"where Newton fails")
-            level, moved = 1, True
+            target = direction * grid * math.ceil((direction * origin + MOVE_C) / grid - 1e-6)
+            carried = move(f"{label}_move", lines, nodes, target)
+            if (node_voltages(carried)["sel"] > 0.5 * supply) != cold:
+                held = {"temp": ends_by_moves(label, lines, nodes, origin, target, cold, supply)}
+                break
+            origin, nodes, level, moved = target, carried, 1, True
             continue
         moved = False
         if end is not None and len(held["temp"]) == len(table["temp"]):

@@ -118,7 +118,8 @@ def compiled_sweep(params, solution, temps, folder):
     name = f"fine_{temps[0]:g}_{temps[-1]:g}".replace("-", "m")
     data = folder / f"{name}.dat"
     step = temps[1] - temps[0]
-    control = [f"pre_osdi {OSDI.resolve()}", f"dc temp {temps[0]:g} {temps[-1]:g} {step:g}",
+    # half a step past the end, so that rounding in the sweep cannot drop the last point
+    control = [f"pre_osdi {OSDI.resolve()}", f"dc temp {temps[0]:g} {temps[-1] + 0.5 * step:g} {step:g}",
                "let out = v(out)", "set wr_singlescale", "set wr_vecnames", f"wrdata {data} out"]
     deck = folder / f"{name}.sp"
     deck.write_text(model_deck(params, Setting(3.3, solution.gain, solution.offs), control))
@@ -128,8 +129,8 @@ def compiled_sweep(params, solution, temps, folder):
     if result.returncode != 0 or "error" in log.lower() or not data.exists():
         raise MeasureError(f"compiled model sweep failed; see {folder / name}.log")
     rows = np.loadtxt(data, skiprows=1)
-    if rows.ndim != 2 or len(rows) != len(temps):
-        raise MeasureError(f"{data}: {len(rows)} points, not {len(temps)}")
+    if rows.ndim != 2 or len(rows) != len(temps) or np.max(np.abs(rows[:, 0] - temps)) > 1e-6:
+        raise MeasureError(f"{data}: the sweep's {len(rows)} points are not the {len(temps)} of the grid")
     return rows[:, 1]
 
 

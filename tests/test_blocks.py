@@ -310,3 +310,28 @@ def test_line_residual_takes_the_worse_line(damaged):
     result = blocks.residuals(KNOWN, reference_table(), *sweeps)
     expected = 2e-9 * volts_per_amp(sweeps[damaged]["temp"][4])
     assert result["fit_lines_uv"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_end_found_by_moves_lies_within_the_finest_step(monkeypatch):
+    switch = {"hot": 47.63, "cold": 45.17}
+
+    def fake_move(name, lines, nodes, temp):
+        return temp
+
+    def fake_voltages(nodes):
+        # hot state (SEL low) above 47.63 degC, cold state (SEL high) below 45.17 degC
+        state = switch["now"]
+        return {"sel": 0.0 if (nodes > switch["hot"] if state == "hot" else nodes > switch["cold"]) else 3.3}
+
+    monkeypatch.setattr(blocks, "move", fake_move)
+    monkeypatch.setattr(blocks, "node_voltages", fake_voltages)
+    # hot state held at 47.8, gone at 47.5 on the way down
+    switch["now"] = "hot"
+    held = blocks.ends_by_moves("end", [], 47.8, 47.8, 47.5, cold=False, supply=3.3)
+    assert held[1] - held[0] == pytest.approx(-blocks.LINE_STEPS_C[-1])
+    assert switch["hot"] <= held[1] <= switch["hot"] + blocks.LINE_STEPS_C[-1]
+    # cold state held at 45.0, gone at 45.3 on the way up
+    switch["now"] = "cold"
+    held = blocks.ends_by_moves("end", [], 45.0, 45.0, 45.3, cold=True, supply=3.3)
+    assert held[1] - held[0] == pytest.approx(blocks.LINE_STEPS_C[-1])
+    assert switch["cold"] - blocks.LINE_STEPS_C[-1] <= held[1] <= switch["cold"]

@@ -99,13 +99,14 @@ make test
 ```
 
 Both create a Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, pytest, matplotlib, from PyPI). `.ci/run` installs `make` and
-`rsync` from Debian when they are missing, then runs `make test` and prints
-`signoff/pending`.
+(numpy, scipy, pytest, matplotlib, from PyPI), and compile the behavioural
+model `model/pectherm.va` with OpenVAF (`make model`). `.ci/run` installs
+`make` and `rsync` from Debian when they are missing, then runs `make test`
+and prints `signoff/pending`.
 
 The project needs these tools on the machine: ngspice with the OSDI models of
-the IHP SG13G2 PDK under `$PDK_ROOT`, Magic and KLayout for the layout, and
-`signoff`, the sign-off command.
+the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the model, Magic and
+KLayout for the layout, and `signoff`, the sign-off command.
 signoff judges every row of the specification from the testbenches in this
 project. Its last line decides: only `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -118,8 +119,9 @@ The table below lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the generated line parameters and the fit table |
+| `model/` | the Verilog-A model, its SPICE wrapper and the configuration of the model records |
 | `benches/` | plain ngspice testbenches |
-| `pectherm/` | the fitting script, the trim procedure, the command testbenches, the bench measurements and the finger merge of extracted netlists |
+| `pectherm/` | the fitting script, the trim procedure, the command testbenches, the model's Python twin, block simulations and records, the bench measurements, the plots and the finger merge of extracted netlists |
 | `layout/` | the Magic script that draws the linearizer, and the script of its picture |
 | `signoff/` | the sign-off configurations (channel and drawn linearizer), the copied limits and the pending list |
 | `tests/` | pytest tests, their own inputs in `tests/cases/` and the planted faults |
@@ -128,4 +130,6 @@ The table below lists where each part of the design lives.
 Other useful targets are `make bench BENCH=step CORNER=slow_cold` for one
 bench at one corner, `make fit` to rerun the fit table and regenerate
 `cells/line_params.spice`, `make crossings` for the crossing runs (outside
-CI, results in the design notes), and `make plots` for the datasheet plots.
+CI, results in the datasheet), `make yield` and `make fine` for the records
+on the model (outside CI, results in the datasheet), and `make plots` for
+the datasheet plots from a finished `make test`.
