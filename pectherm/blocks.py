@@ -30,6 +30,7 @@ TARGET_SLOPE = 0.005
 MIRROR_GAIN = 2.0               # output mirror gain at GAIN 128, by design
 
 REFERENCE_STEP_C = 1.0
+REFERENCE_RESTARTS = 4
 LINE_STEPS_C = (0.5, 0.1, 0.02)  # coarse grid of the line fit, then finer steps towards the switch
 LINE_ROUNDS = 24
 MOVE_C = 0.3                    # past a Newton failure, on the grid of the second step
@@ -402,12 +403,26 @@ REFERENCE_PROBES = {
 
 
 def references(supply, levels):
-    """Table of the references from -40 to 125 degC."""
-    nodes = power_up("refs_up", reference_lines(supply, levels, ramp=True), TEMP_LOW, 60e-6)
-    table, end = dc_sweep("refs_sweep", reference_lines(supply, levels, ramp=False), nodes,
-                          TEMP_LOW, TEMP_HIGH, REFERENCE_STEP_C, REFERENCE_PROBES)
-    if end is None:
-        raise MeasureError(f"references: the DC sweep stopped at {table['temp'][-1]:g} degC; see refs_sweep.log")
+    """Table of the references from -40 to 125 degC.
+
+    Newton stops the sweep near -40 degC on some mismatch samples (6 of 30
+    at tt). The sweep then goes on from a power-up one step past its last
+    point.
+    """
+    parts, start = [], TEMP_LOW
+    for index in range(REFERENCE_RESTARTS):
+        suffix = "" if index == 0 else f"_{index}"
+        nodes = power_up(f"refs_up{suffix}", reference_lines(supply, levels, ramp=True), start, 60e-6)
+        table, end = dc_sweep(f"refs_sweep{suffix}", reference_lines(supply, levels, ramp=False), nodes,
+                              start, TEMP_HIGH, REFERENCE_STEP_C, REFERENCE_PROBES, required=False)
+        parts.append(table)
+        if end is not None:
+            break
+        start = (table["temp"][-1] if len(table["temp"]) else start) + REFERENCE_STEP_C
+    else:
+        raise MeasureError(f"references: the DC sweep stopped {REFERENCE_RESTARTS} times, last at "
+                           f"{start - REFERENCE_STEP_C:g} degC; see refs_sweep*.log")
+    table = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
     thermal = BOLTZMANN_EV * (table["temp"] + 273.15) * math.log(8)
     ratio = table["dvbe"] / thermal
     low, high = PTAT_RATIO

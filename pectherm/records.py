@@ -9,8 +9,8 @@
 
 blocks is the command bench of model/records.toml: the block simulations of
 one mismatch sample, whose parameter set it writes to model_params.json.
-yield draws parts from the spread of those sets and trims each one on the
-Python twin of the model. fine trims the model of each corner and sweeps
+yield combines the blocks of those sets into parts and trims each one on
+the Python twin of the model. fine trims the model of each corner and sweeps
 the compiled model after trim in 0.1 degC steps, rising and falling.
 """
 
@@ -34,6 +34,11 @@ FINE_C = 0.1
 LOW_C, HIGH_C = -40.0, 125.0
 LIMITS_C = (2.0, 1.0)           # the specification's error after trim, and its stretch
 OSDI = Path("build/model/pectherm.osdi")
+
+# model parameters by the block simulation that gives them (pectherm.blocks)
+BLOCKS = (("dvbe0", "dvbe1", "dvbe2", "vbe0", "vbe1", "vbe2", "vbe3", "rtc1", "rtc2", "rp", "rv", "rload"),
+          ("beta_cold", "a_cold", "off_cold", "beta_hot", "a_hot", "off_hot", "theta", "hyst"),
+          ("gain0", "gain_step", "unit0", "unit1"))
 
 
 # ----------------------------------------------------------------------------
@@ -80,14 +85,25 @@ def load_sets(paths):
 
 
 def draw(sets, count, seed=SEED):
-    """Parts drawn from the mean and covariance of the sample sets."""
+    """Parts that take each block's parameters from a sample set drawn for that block.
+
+    The blocks hold different devices, so their mismatch is independent, and
+    a part combines the references of one sample, the linearizer of another
+    and the output mirror of a third. Within a block the parameters stay
+    together: the line coefficients are nearly collinear and hold only as a
+    set.
+    """
     if len(sets) < 3:
         raise MeasureError(f"{len(sets)} sample sets give no spread; three or more are needed")
-    table = np.array([[params[name] for name in model.NAMES] for params in sets])
     rng = np.random.default_rng(seed)
-    parts = rng.multivariate_normal(table.mean(axis=0), np.cov(table, rowvar=False), size=count,
-                                    method="svd")
-    return [dict(zip(model.NAMES, row)) for row in parts]
+    parts = []
+    for _ in range(count):
+        part = {}
+        for names in BLOCKS:
+            chosen = sets[rng.integers(len(sets))]
+            part.update({name: chosen[name] for name in names})
+        parts.append(part)
+    return parts
 
 
 # ----------------------------------------------------------------------------

@@ -41,18 +41,23 @@ def test_error_after_trim_sees_a_bent_line(params):
     assert bent > straight + 0.2
 
 
-def test_parts_follow_the_spread_of_the_samples(params):
+def test_parts_keep_each_block_together_and_mix_the_blocks(params):
     sets = []
-    for scale in (0.99, 1.0, 1.01, 1.02):
+    for index, scale in enumerate((0.99, 1.0, 1.01, 1.02)):
         varied = dict(params)
         varied["rload"] = params["rload"] * scale
+        varied["rp"] = params["rp"] * scale
+        varied["beta_cold"] = params["beta_cold"] + index
+        varied["a_cold"] = params["a_cold"] + 10 * index
         sets.append(varied)
     parts = records.draw(sets, 4000)
+    assert all(part["rp"] / params["rp"] == pytest.approx(part["rload"] / params["rload"]) for part in parts)
+    assert all(part["a_cold"] - params["a_cold"] == pytest.approx(10 * (part["beta_cold"] - params["beta_cold"]))
+               for part in parts)
+    mixed = {(round(part["rload"]), round(part["beta_cold"] - params["beta_cold"])) for part in parts}
+    assert len(mixed) == 16
     loads = np.array([part["rload"] for part in parts])
-    spread = np.std([item["rload"] for item in sets], ddof=1)
     assert loads.mean() == pytest.approx(params["rload"] * 1.005, rel=1e-3)
-    assert loads.std() == pytest.approx(spread, rel=0.1)
-    assert all(part["theta"] == pytest.approx(params["theta"]) for part in parts[:10])
 
 
 def test_too_few_or_garbled_sets_fail(params, tmp_path):
