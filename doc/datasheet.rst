@@ -24,7 +24,31 @@ mirrors form I_k = β_k·I_P − a_k·I_V, a current comparator selects the cold
 line while I_V/I_P is above the breakpoint θ, and a transmission-gate
 multiplexer passes the selected line to the output mirror. The unselected
 line is drawn from a dump diode, so both lines stay biased. R1, R2 and R_L
-are rppd of one width, so the output depends on resistor ratios alone.
+are rppd of one width, so the output depends on resistor ratios alone. The
+two lines are the two segments of a minimax fit of the output to a straight
+line, and they cross near 45 °C.
+
+The block diagram below shows the four blocks under the top cell.
+
+::
+
+            EN                                      GAIN[7:0]  OFFS[7:0]
+            |                                           |          |
+     +------v-------+ IP_CONV, IP_TAIL +-------------+  |          |
+     |  ptat_core   |----------------->|vbe_converter|  |          |
+     | Q1:Q2 = 8:64 |                  | 5T OTA, R2  |  |          |
+     +--+---------+-+                  +--+-------+--+  |          |
+  IP_LIN|         |IP_OFFS          IV_LIN|       |IV_OFFS          |
+     +--v---------|-----------------------v--+    |     |          |
+     | linearizer |                          |    |     |          |
+     |  line_mirror: cold and hot lines      |    |     |          |
+     |  current_comparator: I_V vs θ·I_P     |    |     |          |
+     |  current_mux: line -> ISEL or dump    |    |     |          |
+     +------------|-----------------+--------+    |     |          |
+                  |                 |ISEL         |     |          |
+                  |     +-----------v-------------v-----v----------v--+
+                  +---->| output_mirror  gain 2, trim legs, R_L 50 k  |---> OUT
+                        +---------------------------------------------+     5 pF
 
 2 Pins
 ======
@@ -60,7 +84,208 @@ The pins of the top cell ``pectherm`` are listed in the following table.
 
 All digital pins are static 3.3 V CMOS inputs.
 
-3 Trim flow
+3 Operating conditions
+======================
+
+The macro is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min.
+     - Typ.
+     - Max.
+   * - Supply VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Die temperature
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - Load on OUT
+     - —
+     - 5 pF
+     - 5 pF
+   * - Trim temperatures
+     - —
+     - 25 and 110 °C
+     - —
+
+The signoff corners are tt (tt MOS, typical passives and HBT, 3.3 V,
+27 °C), slow_cold (ss MOS with wcs passives and HBT, 3.0 V, −40 °C) and
+fast_hot (ff MOS with bcs passives and HBT, 3.6 V, 125 °C). A bench sets
+the die temperature itself wherever its row sweeps it, so every corner is
+also run from −40 to 125 °C. The mismatch runs are made at tt with fixed
+seeds.
+
+4 Electrical characteristics
+============================
+
+The characteristics below are from simulations with the corner models of the
+PDK, from the whole ``.ci/run`` on a fresh clone of commit 2f9adcc. The
+linearizer is its extracted layout (capacitance only, parallel fingers
+merged) and the other blocks are schematics, so every transistor figure is
+extracted linearizer in an otherwise schematic channel. The model rows
+compare the behavioural model of section 6 with that channel. Each entry is
+the worst over the temperatures, supplies and cases that its row names at
+that corner, and the last column is the worst of the mismatch run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Mismatch, tt
+   * - Supply current, 3.3 V, 27 °C
+     - ≤ 150 µA
+     - 86.1 µA
+     - —
+     - —
+     - —
+   * - Output within 1 % after EN rises, worst of −40, 40, 125 °C
+     - ≤ 20 µs
+     - 17.3 µs
+     - 19.3 µs
+     - 14.3 µs
+     - —
+   * - Output settled after EN at the segment change and above
+     - ≤ 20 µs
+     - 11.5 µs
+     - 13.2 µs
+     - 8.5 µs
+     - —
+   * - SEL changes after EN there
+     - ≤ 1
+     - 1
+     - 1
+     - 1
+     - —
+   * - Untrimmed slope
+     - 4.85 to 5.15 mV/°C
+     - 5.003 mV/°C
+     - —
+     - —
+     - —
+   * - Smallest local slope, untrimmed
+     - ≥ 4.0 mV/°C
+     - 4.921 mV/°C
+     - 4.906 mV/°C
+     - 4.928 mV/°C
+     - —
+   * - Segment changes in a rising sweep
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - —
+   * - Nonlinearity against the best-fit line
+     - ≤ 0.5 % of span
+     - 0.157 %
+     - —
+     - —
+     - —
+   * - Output step at the segment change, 3σ
+     - ±1.0 % of span
+     - —
+     - —
+     - —
+     - −0.428 to +0.460 % (3σ band, 30 samples)
+   * - Error before trim (printed, not bound)
+     - —
+     - 0.298 °C
+     - 1.127 °C
+     - 0.954 °C
+     - —
+   * - Error after trim, −40 to 125 °C
+     - ±2.0 °C
+     - 0.350 °C
+     - 0.382 °C
+     - 0.352 °C
+     - 0.592 °C (10 samples)
+   * - Shift after trim, 3.0 to 3.6 V
+     - ≤ 0.5 °C
+     - 0.062 °C
+     - 0.060 °C
+     - 0.065 °C
+     - —
+   * - Largest step of one trim code
+     - ≤ 0.3 °C
+     - 0.206 °C
+     - 0.208 °C
+     - 0.210 °C
+     - —
+   * - Trim range left at the chosen codes
+     - ≥ 0 LSB
+     - 127.1 LSB
+     - 125.3 LSB
+     - 125.8 LSB
+     - 84.7 LSB (10 samples)
+   * - Converter loop phase margin, −40, 27, 125 °C
+     - ≥ 45°
+     - 65.9° to 70.3°
+     - 67.5° to 69.1°, not measured at 125 °C
+     - 64.2° to 69.0°
+     - —
+   * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
+     - 0.9 to 1.1
+     - 1.012 to 1.041
+     - 1.012 to 1.041
+     - 1.012 to 1.041
+     - —
+   * - Largest npn13G2 VCE, 3.6 V
+     - ≤ 1.5 V
+     - 0.726 V
+     - 0.815 V
+     - 0.583 V
+     - —
+   * - Model against transistors
+     - ≤ 0.3 % of span
+     - 0.042 %
+     - 0.042 %
+     - 0.038 %
+     - —
+   * - Breakpoint of the model
+     - 40 to 50 °C
+     - 44.6 °C
+     - 46.2 °C
+     - 43.6 °C
+     - —
+
+The trim bench chose GAIN 127 and OFFS +1 at tt, GAIN 130 and OFFS +4 at
+slow_cold, and GAIN 126 and OFFS −1 at fast_hot. One OFFS step is 1.01 mV
+at OUT at tt, and one GAIN step is 1/1024 of the gain (range −12.5 % to
++12.4 %, by device count). The converter loop at slow_cold and 125 °C is not
+measured, because Newton does not converge there from the settled state and
+the bench refuses the fallback operating point.
+
+The plots below come from the same run. The first shows the untrimmed
+output at the three corners and its deviation from each corner's best-fit
+line, the second the error after the 25 and 110 °C trim at each corner and
+on the ten mismatch samples, and the third the segment step of the 30
+samples.
+
+.. image:: plots/transfer.png
+   :width: 80%
+
+.. image:: plots/trim_error.png
+   :width: 80%
+
+.. image:: plots/segment_step.png
+   :width: 60%
+
+The npn13G2 card states its validity for VBE from 0.65 to 0.96 V. The Q2
+units run at 62.5 nA, where VBE reads about 0.70 V at −40 °C and 0.42 V at
+125 °C, so the hot end of the core runs on the card's extrapolation. The
+HBT self-heating model is off (``selft=0``) in every npn13G2.
+
+5 Trim flow
 ===========
 
 The part is read at 25 °C and at 110 °C, in either order, as listed in the
@@ -100,83 +325,203 @@ reading of the sign that the part needs, stops the procedure with an error.
 A test flow that reads one sign only in step 2 takes its code from
 ``pectherm.trim.reading_code`` and the readings of step 1.
 
-4 Characteristics
-=================
+6 Behavioural model
+===================
 
-The characteristics below are from simulations with the corner models of the
-PDK, from the whole ``.ci/run`` on a fresh clone of commit ba90fa7, with the
-fitted line counts. The linearizer is its extracted layout (capacitance only,
-parallel fingers merged) and the other blocks are schematics. Each result is
-the worst over the corners and samples that its row names. The three corners
-are tt (3.3 V, 27 °C), slow_cold (ss with wcs passives and HBT, 3.0 V,
-−40 °C) and fast_hot (ff with bcs passives and HBT, 3.6 V, 125 °C). The
-mismatch runs are made at tt with fixed seeds.
+``model/pectherm.va`` is a Verilog-A model of the macro with the pins of the
+top cell, compiled by OpenVAF (``make model``) and loaded by every signoff
+simulation. It computes
+
+    ΔVBE(T) = d0 + d1·t + d2·t²,   VBE(T) = v0 + v1·t + v2·t² + v3·t³,
+    r(T) = 1 + c1·t + c2·t²,   t = T − 27 °C,
+
+    I_P = ΔVBE / (R_P·r),   I_V = VBE / (R_V·r),
+    I_cold = β_c·I_P − a_c·I_V + o_c,   I_hot = β_h·I_P − a_h·I_V + o_h,
+
+and passes the cold line while x = I_V/I_P is above θ. The comparator is an
+internal node s with positive feedback, s = tanh(10·(d + s)), where d is x − θ
+scaled so that the state folds at x = θ ∓ h/2, so its hysteresis is h in x
+and needs no events. The output is
+
+    V_OUT = R_L·r · G·(1 + g·(GAIN − 128)) · (I_sel + OFFS·u0·(1 + u1·t)),
+
+with the code bits read from the pins against VDD/2 and the load R_L·r from
+OUT to VSS. ``pectherm.model`` holds the same equations in Python, and the
+compiled model agrees with it to 0.01 µV over a 0.01 °C grid.
+
+The parameters come from block simulations at each corner
+(``pectherm.blocks``), run by the model bench before it compares. The
+following table lists them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 44
+   :widths: 22 38 40
 
-   * - Parameter
-     - Limit
+   * - Block
+     - Simulation
+     - Parameters
+   * - ptat_core and vbe_converter
+     - outputs held at the channel's voltages, one power-up, DC sweep −40 to
+       125 °C in 1 °C steps, replica rppd
+     - d0 to d2, v0 to v3, c1, c2, R_P, R_V, R_L
+   * - linearizer (extracted)
+     - fed by the fitted I_P(T) and I_V(T), ISEL held, each comparator
+       state swept in DC until it ends, the end found to 0.02 °C
+     - β, a and o of each line on its own segment, θ and h from x at both
+       switches
+   * - output_mirror
+     - ideal ISEL and offset currents, seven code pairs, −40 to 125 °C
+     - G, g, u0, u1
+
+The model bench then sweeps the compiled model in DC over −40 to 125 °C at
+nominal codes beside the rising sweep of the transistor channel, and prints
+the largest difference in percent of the channel's span. The table below
+gives its figures from the run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest difference, % of span
+     - 0.042
+     - 0.042
+     - 0.038
+   * - Where it is largest, °C
+     - 125
+     - 125
+     - 125
+   * - Breakpoint, °C
+     - 44.61
+     - 46.23
+     - 43.64
+   * - Hysteresis, °C
+     - 0.80
+     - 0.84
+     - 0.78
+   * - Cold line slope at −7.5 °C, mV/°C
+     - 4.9812
+     - 4.9656
+     - 4.9899
+   * - Hot line slope at 85 °C, mV/°C
+     - 4.9992
+     - 4.9841
+     - 5.0077
+   * - θ
+     - 1.81528
+     - 1.81514
+     - 1.81542
+   * - h
+     - 0.00783
+     - 0.00814
+     - 0.00768
+   * - R_P, kΩ
+     - 13.68
+     - 15.04
+     - 12.32
+   * - R_V, kΩ
+     - 82.79
+     - 91.06
+     - 74.52
+   * - R_L at 27 °C, kΩ
+     - 49.99
+     - 54.98
+     - 45.00
+   * - G
+     - 2.000020
+     - 2.000020
+     - 2.000030
+   * - u0, nA
+     - 10.022
+     - 9.157
+     - 11.099
+   * - References fit at OUT, µV
+     - 269
+     - 341
+     - 235
+   * - Lines fit at OUT, µV
+     - 0.4
+     - 1.3
+     - 0.5
+   * - Output mirror fit at OUT, µV
+     - 325
+     - 324
+     - 339
+
+.. image:: plots/model.png
+   :width: 80%
+
+A comparator threshold leg one unit off (the planted fault
+``comparator_threshold_leg``, 20 fine I_P units for 19) moves the model's
+breakpoint from 44.6 to 35.2 °C at tt while every transfer row and the
+model's agreement (0.041 %) still hold, so the breakpoint has a row of its
+own, 40 to 50 °C.
+
+Two records run on the model outside CI. ``make fine`` trims the model of
+each corner at 25 and 110 °C with ``pectherm.trim``, reading OUT at OFFS 0,
++32 and −32 and then at the chosen codes, and sweeps the compiled model after
+trim in 0.1 °C steps, rising and falling. ``make yield`` runs the block
+simulations on 30 mismatch samples at tt and builds 2,000 parts, each of
+which takes the references, the linearizer and the output mirror from three
+samples drawn at random (the blocks hold different devices, so their
+mismatch is independent). It trims each part on the Python model and reads
+its error on a 1 °C grid in both directions. The results follow.
+
+The first table gives ``make fine`` on commit 2f9adcc, model only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Codes chosen on the model (GAIN, OFFS)
+     - 127, +1
+     - 129, +4
+     - 126, −2
+   * - Codes chosen on the transistors (section 4)
+     - 127, +1
+     - 130, +4
+     - 126, −1
+   * - Error after trim, 0.1 °C grid, rising and falling
+     - 0.380 °C
+     - 0.355 °C
+     - 0.211 °C
+   * - Compiled model against the Python model
+     - 0.005 µV
+     - 0.002 µV
+     - 0.005 µV
+
+The second table gives ``make yield`` on commit 2f9adcc, model only, from
+the block simulations of 30 mismatch samples at tt. Their breakpoints spread
+from 36.9 to 54.0 °C, as the transistor step bench's switch-overs do (34.4
+to 54.9 °C on its 30 samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
      - Result
-   * - Supply current, 3.3 V, 27 °C, tt
-     - ≤ 150 µA
-     - 86.1 µA
-   * - Output within 1 % after EN rises
-     - ≤ 20 µs
-     - 19.3 µs worst (slow_cold, −40 °C)
-   * - Output settled after EN at the segment change and above it
-     - ≤ 20 µs
-     - 13.2 µs, SEL changes at most once
-   * - Untrimmed slope, tt
-     - 4.85 to 5.15 mV/°C
-     - 5.003 mV/°C
-   * - Smallest local slope
-     - ≥ 4.0 mV/°C
-     - 4.906 mV/°C
-   * - Nonlinearity against the best-fit line, tt
-     - ≤ 0.5 % of span
-     - 0.157 %
-   * - Segment changes in a rising sweep
-     - exactly 1
-     - 1, every corner
-   * - Output step at the segment change, 3σ
-     - ±1.0 % of span
-     - 0.460 % (30 samples)
-   * - Error after trim, −40 to 125 °C
-     - ±2.0 °C
-     - 0.382 °C worst corner, 0.592 °C worst of 10 samples
-   * - Shift after trim, 3.0 to 3.6 V
-     - ≤ 0.5 °C
-     - 0.068 °C
-   * - Largest step of one trim code
-     - ≤ 0.3 °C
-     - 0.210 °C
-   * - Trim range left at the chosen codes
-     - ≥ 0 LSB
-     - 125.3 LSB, 84.7 LSB worst of 10 samples
-   * - Converter loop phase margin
-     - ≥ 45°
-     - 64.2° worst of 8 runs; not measured at slow_cold and 125 °C (pending)
-   * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
-     - 0.9 to 1.1
-     - 1.012 to 1.041
-   * - Largest npn13G2 VCE, 3.6 V
-     - ≤ 1.5 V
-     - 0.815 V (slow_cold)
-   * - GAIN step, range
-     - —
-     - 1/1024 of the gain, −12.5 % to +12.4 % (by device count)
-   * - OFFS step, range
-     - —
-     - 1.0 mV, ±127 mV (offset unit measured at 1.01 mV at tt)
+   * - Parts, trims refused
+     - 2,000, none
+   * - Parts within ±2.0 °C after trim
+     - 100 %
+   * - Parts within ±1.0 °C after trim
+     - 100 %
+   * - Median, 99th percentile and largest error
+     - 0.371, 0.767 and 0.907 °C
 
-The npn13G2 card states its validity for VBE from 0.65 to 0.96 V. The Q2
-units run at 62.5 nA, where VBE reads about 0.70 V at −40 °C and 0.42 V at
-125 °C, so the hot end of the core runs on the card's extrapolation. The
-HBT self-heating model is off (``selft=0``) in every npn13G2.
+The first two runs of ``make yield`` failed on 16 and then 6 of the 30
+samples, in the block simulations, and the first draw of parts gave a yield
+of 69 %. The design notes give each cause and fix.
 
-5 Layout
+7 Layout
 ========
 
 The linearizer (line mirror, comparator and multiplexer) is drawn by
@@ -198,20 +543,97 @@ cells. The extraction adds 698 and 866 fF to the cold and hot line nodes,
 2.0 pF to FINE_P and 1.5 pF to IP_LIN, and 100 to 180 fF to the comparator's
 decision nodes. Wire resistance is not extracted.
 
-6 Verification
+
+8 Crossing runs
+===============
+
+``make crossings`` powers the channel up at nominal codes at each crossing
+of MOS, passive and HBT corners that no signoff corner holds, and reads it
+after 50 µs. A case passes when the core runs (ΔVBE ratio 0.9 to 1.1), the
+comparator is decided, V(ISEL) is at least 0.9 V, both line nodes stay
+between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
+10 °C of the ideal line. The table below gives the run on commit 46a6a7f
+(extracted linearizer, other blocks schematic). The cells and the layout
+have not changed since. Every case passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Temp. (°C)
+     - VDD (V)
+     - ΔVBE ratio
+     - V(ISEL) (V)
+     - V(COLD), V(HOT) (V)
+     - OUT (V)
+   * - ss MOS, 125 °C
+     - 125
+     - 3.0
+     - 1.041
+     - 1.558
+     - 1.520, 1.527
+     - 1.0014
+   * - ff MOS, bcs passives and HBT, 125 °C
+     - 125
+     - 3.0
+     - 1.041
+     - 1.645
+     - 1.613, 1.619
+     - 1.0045
+   * - ff MOS, −40 °C
+     - −40
+     - 3.0
+     - 1.012
+     - 2.071
+     - 2.068, 2.057
+     - 0.1759
+   * - ff MOS, wcs passives and HBT
+     - −40
+     - 3.3
+     - 1.012
+     - 2.386
+     - 2.383, 2.373
+     - 0.1727
+   * - ff MOS, wcs passives and HBT
+     - 125
+     - 3.3
+     - 1.041
+     - 2.033
+     - 2.008, 2.013
+     - 0.9962
+   * - ss MOS, bcs passives and HBT
+     - −40
+     - 3.3
+     - 1.012
+     - 2.242
+     - 2.237, 2.225
+     - 0.1778
+   * - ss MOS, bcs passives and HBT
+     - 125
+     - 3.3
+     - 1.041
+     - 1.809
+     - 1.773, 1.780
+     - 1.0045
+
+
+9 Verification
 ==============
 
 ``make test`` runs the pytest tests of the fitting script, the trim
-procedure, the channel state checks, the finger merge and the bench
-measurements, draws and extracts the linearizer, and then runs ``signoff
-run`` on ``signoff/pectherm.toml`` and on ``signoff/linearizer.toml``. The
+procedure, the model's equations, the block fits, the channel state checks,
+the finger merge, the plots and the bench measurements, draws and extracts
+the linearizer, compiles the model, and then runs ``signoff run`` on
+``signoff/pectherm.toml`` and on ``signoff/linearizer.toml``. The
 linearizer's own bench feeds the extracted block with ideal currents and
 holds the step of its selected line at the segment change to the
-segment_step limit. Every row of the specification has its
-bench. The rows that are not met or could not be measured, and the parts not
-built yet (the Verilog-A model and its planted fault), stand in
-``signoff/pending`` with their reasons. The crossing runs (``make
-crossings``) are made outside CI and recorded in the design notes.
+segment_step limit. Every row of the specification has its bench. Two
+planted faults in the channel's configuration must fail their rows (Q2 with
+56 instances fails function_slope, and the comparator threshold leg fails
+model_breakpoint), and one in the linearizer's layout must fail LVS. The
+rows that are not met or could not be measured stand in ``signoff/pending``
+with their reasons: the converter loop at slow_cold and 125 °C, the drawn
+area of the linearizer, and its wire resistance, which is not extracted.
 
 pectherm has no clocked logic. The segment select is the comparator's
 Schmitt trigger and inverters, as transistors, and the trim codes and EN are

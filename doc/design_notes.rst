@@ -43,6 +43,17 @@ cells were written.
        (comparator_decision, hysteresis_hold).
      - They show that the filtered comparator decides inside the enable
        time and that SEL holds, at the segment change and above it.
+   * - The model's comparator threshold fault fails a row of the project's
+       own, model_breakpoint (40 to 50 °C), not a row of the limits file.
+     - With the threshold leg one unit off, the change moved to 35.2 °C at
+       tt while function_slope, function_monotonic (4.913 mV/°C),
+       function_segments, nonlinearity (0.198 %) and model_agreement
+       (0.041 %) all held (``signoff sim`` of the transfer and model benches
+       on a patched copy at tt).
+   * - The trim reads OFFS at +32 and at −32 at both trim temperatures.
+     - Both readings come from one power-up per temperature that steps the
+       codes, which costs less than a separate power-up for the sign, and
+       both offset units are then known to the read-back correction.
 
 2 Failures
 ==========
@@ -199,13 +210,12 @@ Each failure below is given with its cause and its fix.
    * - Output settled in 22.3 µs after EN at slow_cold and −40 °C (limit
        20 µs), with an 11 % overshoot (two causes).
      - The fine references had been cut to 2 main units into 32 fine units,
-       and their current charges the gates of every fine leg at enable. Back
-       at 4 into 64 the output settles in 16.3 µs, and in 15.1 µs with a
-       3u/8u output mirror unit, whose gate area on ISEL is a third of the
-       6u/16u unit's. Halving that unit to
-       3u/8u (same W/L) was tried and dropped, because the GAIN carries then
-       read 0.71 to 2.0 mV (the short unit does not ratio with the longer
-       legs), against 0.97 mV.
+       and their current charges the gates of every fine leg at enable.
+     - Back at 4 into 64, the output settles in 16.3 µs. A 3u/8u output
+       mirror unit (same W/L, a third of the gate area on ISEL) gave
+       15.1 µs but was dropped, because the GAIN carries then read 0.71 to
+       2.0 mV against 0.97 mV (the short unit does not ratio with the
+       longer legs).
    * - Power-up transients stalled at about 27 µs (decision time) in the
        start-up and stress benches, at tt and slow_cold.
      - The estimated wire loads of ``hyst``, SEL and SELB were removed with
@@ -339,6 +349,25 @@ Each failure below is given with its cause and its fix.
        that state has vanished, and picks the side of the threshold where
        there is none yet. ngspice does not flag the transient's operating
        point as static, so the limit keys on ``$abstime`` = 0.
+   * - ``make yield`` failed on 16 of 30 mismatch samples at tt (first
+       run).
+     - Near the end of the hot state Newton failed, and the 0.3 °C move
+       that followed left the state, which the block sweep took for an
+       error.
+     - The end is then narrowed down to 0.02 °C by moves alone
+       (``blocks.ends_by_moves``).
+   * - ``make yield`` failed on 6 of 30 samples again (second run).
+     - Newton stopped the references' DC sweep one or two steps above
+       −40 °C.
+     - The sweep goes on from a power-up one step past its last point. All
+       30 samples then ran.
+   * - The yield record gave 69 % of parts within ±2 °C, while every
+       mismatch sample of the trim bench and of the model stayed within
+       0.9 °C.
+     - Parts were drawn from the mean and covariance of all parameters, so
+       the nearly collinear line coefficients were mixed across samples.
+     - A part takes each block's whole parameter set from one sample, and
+       the blocks from independent samples.
    * - Channel runs under a configuration with capitals in its name lost
        their wrnodev files.
      - ngspice lowercases the paths in a control section, and the channel
@@ -348,74 +377,9 @@ Each failure below is given with its cause and its fix.
 3 Crossing runs
 ===============
 
-``make crossings`` powers the channel up at nominal codes at each crossing
-of MOS, passive and HBT corners that no signoff corner holds, and reads it
-after 50 µs. A case passes when the core runs (ΔVBE ratio 0.9 to 1.1), the
-comparator is decided, V(ISEL) is at least 0.9 V, both line nodes stay
-between 0.9 V and 0.5 V below the supply, and the untrimmed output is within
-10 °C of the ideal line. The table below gives the run on this revision,
-with the extracted linearizer (merged fingers) and the other blocks as
-schematics. Every case passes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Temp. (°C)
-     - VDD (V)
-     - ΔVBE ratio
-     - V(ISEL) (V)
-     - V(COLD), V(HOT) (V)
-     - OUT (V)
-   * - ss MOS, 125 °C
-     - 125
-     - 3.0
-     - 1.041
-     - 1.558
-     - 1.520, 1.527
-     - 1.0014
-   * - ff MOS, bcs passives and HBT, 125 °C
-     - 125
-     - 3.0
-     - 1.041
-     - 1.645
-     - 1.613, 1.619
-     - 1.0045
-   * - ff MOS, −40 °C
-     - −40
-     - 3.0
-     - 1.012
-     - 2.071
-     - 2.068, 2.057
-     - 0.1759
-   * - ff MOS, wcs passives and HBT
-     - −40
-     - 3.3
-     - 1.012
-     - 2.386
-     - 2.383, 2.373
-     - 0.1727
-   * - ff MOS, wcs passives and HBT
-     - 125
-     - 3.3
-     - 1.041
-     - 2.033
-     - 2.008, 2.013
-     - 0.9962
-   * - ss MOS, bcs passives and HBT
-     - −40
-     - 3.3
-     - 1.012
-     - 2.242
-     - 2.237, 2.225
-     - 0.1778
-   * - ss MOS, bcs passives and HBT
-     - 125
-     - 3.3
-     - 1.041
-     - 1.809
-     - 1.773, 1.780
-     - 1.0045
+``make crossings`` powers the channel up at each crossing of MOS, passive
+and HBT corners that no signoff corner holds. Every case passes, and the
+results stand in the pectherm datasheet, section 8 (Crossing runs).
 
 4 Linearizer area
 =================
