@@ -7,10 +7,11 @@ The first two ngspice runs take the trim readings, one power-up at each trim
 temperature at nominal codes that then steps OFFS to either sign. They are
 the bench's only power-ups: every later state is moved from them in a short
 transient or reached by Newton.
-pectherm.trim turns them into codes, a read-back at the chosen codes may move
-OFFS by one, and further runs on the same header and netlist sweep the
-trimmed channel over temperature and supply and read OUT on both sides of
-every binary carry of GAIN and OFFS. Each reading is taken from a settled
+
+pectherm.trim turns the readings into codes, a read-back at the chosen codes
+may move OFFS by one, and further runs on the same header and netlist sweep
+the trimmed channel over temperature and supply and read OUT on both sides
+of every binary carry of GAIN and OFFS. Each reading is taken from a settled
 transient or from Newton steps from one, because the channel has no DC
 operating point that ngspice finds from zero.
 """
