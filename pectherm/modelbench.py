@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from pectherm import blocks, measure, model
-from pectherm.channel import PIN_NAMES, Setting, sweep, write_states
+from pectherm.channel import Setting, code_lines, sweep, write_states
 from pectherm.measure import MeasureError
 from pectherm.spice import run
 
@@ -27,10 +27,8 @@ WRAPPER = "model/pectherm_model.spice"
 def model_deck(params, setting, control):
     """A deck of the compiled model alone, at the supply and codes of setting."""
     lines = ["* pectherm behavioural model"] + model.param_lines(params)
-    lines += [f".include {os.path.join(os.getcwd(), WRAPPER)}",
-              f"Vdd vdd 0 {setting.supply:g}", f"Ven ens 0 {setting.supply:g}", "Ren ens en 1k"]
-    for name, level in zip(PIN_NAMES, setting.pins()):
-        lines += [f"V{name} {name}s 0 {setting.supply * level:g}", f"R{name} {name}s {name} 1k"]
+    lines += [f".include {os.path.join(os.getcwd(), WRAPPER)}", f".param supply = {setting.supply:g}",
+              "Vdd vdd 0 {supply}", "Ven ens 0 {supply}", "Ren ens en 1k"] + code_lines(setting)
     lines += ["xmodel vdd 0 en g7 g6 g5 g4 g3 g2 g1 g0 o7 o6 o5 o4 o3 o2 o1 o0 out pectherm_model",
               "Cload out 0 5p", ".control"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -26,6 +26,7 @@ from pectherm import blocks, model, trim
 from pectherm.channel import Setting, power_up
 from pectherm.measure import MeasureError
 from pectherm.modelbench import model_deck
+from pectherm.trimbench import error_c
 
 PARTS = 2000
 SEED = 20261224
@@ -70,7 +71,7 @@ def error_after_trim(params, solution, temps):
     worst = 0.0
     for order in (temps, temps[::-1]):
         volts, _ = model.sweep(params, order, solution.gain, solution.offs)
-        worst = max(worst, float(np.max(np.abs(trim.reported_temp(np.array(volts)) - order))))
+        worst = max(worst, error_c(order, volts))
     return worst
 
 
@@ -166,7 +167,7 @@ def fine_grid(paths, folder=Path("build/records")):
         for order in (temps, temps[::-1]):
             volts = compiled_sweep(params, solution, order, folder / label)
             twin, _ = model.sweep(params, order, solution.gain, solution.offs)
-            worst = max(worst, float(np.max(np.abs(trim.reported_temp(volts) - order))))
+            worst = max(worst, error_c(order, volts))
             apart = max(apart, float(np.max(np.abs(volts - np.array(twin)))))
         figures.update({f"{label}_gain_code": solution.gain, f"{label}_offs_code": solution.offs,
                         f"{label}_error_c": worst, f"{label}_twin_uv": apart * 1e6})
