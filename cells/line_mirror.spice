@@ -80,6 +80,47 @@ XMFV3 FINE_V  FINE_V  VSS    VSS sg13_hv_nmos w=64u l=20u ng=64
 XMFV4 FINE_VC FINE_VC FINE_V VSS sg13_hv_nmos w=64u l=4u ng=64
 
 * ----------------------------------------------------------------------------
+* Start-up kicks
+* ----------------------------------------------------------------------------
+* The comparator must never see the u_P side before the u_V side. At -40 C
+* a P side that led by 1 us kept SEL on the hot line until 17 us after EN
+* or to the end of the record (enable bench, slow_cold, schematic), so the
+* u_P boost is only armed by current in the u_V diode.
+
+* u_V kick
+* Pulls FINE_V and FINE_VC up until the diode carries I_P/16, about a
+* quarter of its final current. The pull-down is 4 U_P, which rises with
+* the core, so the kick does not wait for CASC_P.
+XMKVOFF kick_v  EN      VDD    VDD sg13_hv_pmos w=1u    l=0.5u
+XMKVDN  kick_v  IP_LIN  VSS    VSS sg13_hv_nmos w=1u    l=12u
+XMKV    FINE_V  kick_v  VDD    VDD sg13_hv_pmos w=1u    l=8u
+XMKVC   FINE_VC kick_v  VDD    VDD sg13_hv_pmos w=1u    l=8u
+XMKVS   sense_v FINE_V  VSS    VSS sg13_hv_nmos w=2u    l=5u
+XMKVSD  sense_v sense_v VDD    VDD sg13_hv_pmos w=1u    l=8u
+XMKVD   kick_v  sense_v VDD    VDD sg13_hv_pmos w=8u    l=2u
+
+* u_P boost
+* A switched copy of about 16 U_P adds to the reference feed while the u_P
+* diode carries less than half the u_V diode current, compared by short
+* copies of both on sense_p. sense_p rests at VDD, so the boost starts only
+* once FINE_V carries current. The u_V sink halves at release, which keeps
+* the loop from settling at its threshold, where the transient stalled. A
+* kick that pulled FINE_P to the rail released about 1 us late and took
+* FINE_PC to 0.2 V.
+XMKPR   sense_p EN      VDD    VDD sg13_hv_pmos w=1u    l=0.5u
+XMKPS   sense_p FINE_P  VDD    VDD sg13_hv_pmos w=32u   l=5u  ng=4
+XMKPT   sense_p FINE_V  VSS    VSS sg13_hv_nmos w=4u    l=5u
+XMKPH1  nph     FINE_V  VSS    VSS sg13_hv_nmos w=4u    l=5u
+XMKPH2  sense_p kick_p  nph    VSS sg13_hv_nmos w=1u    l=0.5u
+XMKPN1  kick_p  sense_p VSS    VSS sg13_hv_nmos w=1u    l=2u
+XMKPN2  kick_p  ENB     VSS    VSS sg13_hv_nmos w=1u    l=0.5u
+XMKPP1  kick_x  ENB     VDD    VDD sg13_hv_pmos w=1u    l=0.5u
+XMKPP2  kick_p  sense_p kick_x VDD sg13_hv_pmos w=1u    l=2u
+XMKPK   VSS     kick_p  VSS    VSS sg13_hv_nmos w=4u    l=4u
+XMKB1   nfb     IP_LIN  VSS    VSS sg13_hv_nmos w=1.3u  l=4u
+XMKB2   FINE_PC kick_p  nfb    VSS sg13_hv_nmos w=2u    l=2u
+
+* ----------------------------------------------------------------------------
 * Cold line
 * ----------------------------------------------------------------------------
 

@@ -10,7 +10,10 @@
 * Offset unit mix
 * mix_p sets the I_P share of the offset unit against the whole I_V share.
 * units_v follows it, so that one unit of the summing diode stays 10 nA.
-.param mix_p   = 20
+* Both currents fall with the same resistor as the load rises, so OUT's unit
+* is flat where I_V + (mix_p/units_p) I_P is. 17 takes the I_P share to
+* 0.57 of I_V, which cancels the VBE slope; 20 left +190 ppm/K.
+.param mix_p   = 17
 .param units_p = 15
 .param units_v = {floor(100 + 50*mix_p/units_p + 0.5)}
 
@@ -64,6 +67,43 @@ XOFF_NP1  NP1     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOFF_NS2  NS2     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOFF_NS1  NS1     ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOFF_OUT  OUT     ENB VSS VSS sg13_hv_nmos w=2u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* KICK pulls ISEL and VCP down until a copy of the input diode carries more
+* than about 0.16 uA, a third of the input current at OFFS -127 and -40 C.
+* ISEL has about 3,500 um2 of gate, and the line current less OFFS -127
+* took 25 us to bring it down from VDD (enable bench, slow_cold, -40 C,
+* extracted linearizer). The pull-up is 4 units of the summing diode, so it
+* follows the offset unit and is off while EN is low. A sense copy of 1u/16u
+* into an 8-finger mirror released the kick about 2 us late, and ISEL then
+* sat 0.1 V below its final value.
+XKOFF KICK   ENB    VSS VSS sg13_hv_nmos w=1u l=0.5u
+XKUP  KICK   VP1    VDD VDD sg13_hv_pmos w=4u l=4u ng=4
+XKI   ISEL   KICK   VSS VSS sg13_hv_nmos w=1u l=2u
+XKV   VCP    KICK   VSS VSS sg13_hv_nmos w=1u l=2u
+XKSC  KSENSE ISEL   VDD VDD sg13_hv_pmos w=6u l=16u
+XKSD  KSENSE KSENSE VSS VSS sg13_hv_nmos w=1u l=4u
+XKD   KICK   KSENSE VSS VSS sg13_hv_nmos w=1u l=4u
+
+* summing diode boost
+* BOOST adds a 16u/1u copy of NP1 to the feed of IV_OFFS and VP1 until a
+* 16-unit copy of VP1 carries more than two I_P offset units. At OFFS -127
+* the line current otherwise reached ISEL about 2 us before the sourcing
+* legs, and ISEL recovered from 0.36 V below its final value on 0.5 uA.
+XBR   BSENSE ENB    VSS VSS sg13_hv_nmos w=1u  l=0.5u
+XBS   BSENSE VP1    VDD VDD sg13_hv_pmos w=16u l=4u ng=16
+XBT   BSENSE NP1    VSS VSS sg13_hv_nmos w=1u  l=4u
+XBH1  BH     NP1    VSS VSS sg13_hv_nmos w=1u  l=4u
+XBH2  BSENSE BOOST  BH  VSS sg13_hv_nmos w=1u  l=0.5u
+XBN1  BOOST  BSENSE VSS VSS sg13_hv_nmos w=1u  l=2u
+XBN2  BOOST  ENB    VSS VSS sg13_hv_nmos w=1u  l=0.5u
+XBP1  BX     ENB    VDD VDD sg13_hv_pmos w=1u  l=0.5u
+XBP2  BOOST  BSENSE BX  VDD sg13_hv_pmos w=1u  l=2u
+XBC   VSS    BOOST  VSS VSS sg13_hv_nmos w=4u  l=4u
+XB1   BN     NP1    VSS VSS sg13_hv_nmos w=16u l=1u
+XB2   IV_OFFS BOOST BN  VSS sg13_hv_nmos w=2u  l=2u
 
 * ----------------------------------------------------------------------------
 * Main mirror
@@ -181,11 +221,14 @@ XNM2  IV_OFFS IP_OFFS NM  VSS sg13_hv_nmos w=1u l=4u m={mix_p}
 XPV1  VP1     VP1     VDD VDD sg13_hv_pmos w={1e-6*units_v} l=4u ng={units_v}
 XPV2  IV_OFFS IV_OFFS VP1 VDD sg13_hv_pmos w=1u l=4u m={units_v}
 
-* copy of 16 units into the NMOS reference of the sinking legs
-XPC1  PC      VP1     VDD VDD sg13_hv_pmos w=16u l=4u ng=16
-XPC2  NS2     IV_OFFS PC  VDD sg13_hv_pmos w=1u  l=4u m=16
-XNS1  NS1     NS1     VSS VSS sg13_hv_nmos w=16u l=4u ng=16
-XNS2  NS2     NS2     NS1 VSS sg13_hv_nmos w=1u  l=4u m=16
+* copy of 64 units into the NMOS reference of the sinking legs
+* The copy recharges NS1 and NS2, the gates of the 127 sinking fingers, at
+* enable. With 16 units (160 nA) NS1 settled 18 us after EN, and with 64
+* 10 us (OFFS +127, slow_cold, -40 C, extracted linearizer).
+XPC1  PC      VP1     VDD VDD sg13_hv_pmos w=64u l=4u ng=64
+XPC2  NS2     IV_OFFS PC  VDD sg13_hv_pmos w=1u  l=4u m=64
+XNS1  NS1     NS1     VSS VSS sg13_hv_nmos w=64u l=4u ng=64
+XNS2  NS2     NS2     NS1 VSS sg13_hv_nmos w=1u  l=4u m=64
 
 * Every leg conducts whatever the code, and the code only steers its drain
 * to ISEL or to a rail. Cutting legs at the cascode gate took over 12 us to
@@ -254,10 +297,13 @@ XSP0B SOURCE OB0   E0 VDD sg13_hv_pmos w=1u l=0.5u
 XSP0D VSS    OFFS0 E0 VDD sg13_hv_pmos w=1u l=0.5u
 
 * sign steering, OFFS7 high sends SOURCE to ISEL (negative offset)
+* The idle side is tied to its rail by a switch of the other type. With no
+* leg steered to it (OFFS 0, OFFS 128) it carries no current, and a
+* same-type switch left it drifting in weak inversion for milliseconds.
 XSLN  ISEL   OB7   SINK   VSS sg13_hv_nmos w=1u l=0.5u
-XSLND VDD    OFFS7 SINK   VSS sg13_hv_nmos w=1u l=0.5u
+XSLND SINK   OB7   VDD    VDD sg13_hv_pmos w=1u l=0.5u
 XSLP  ISEL   OB7   SOURCE VDD sg13_hv_pmos w=1u l=0.5u
-XSLPD VSS    OFFS7 SOURCE VDD sg13_hv_pmos w=1u l=0.5u
+XSLPD SOURCE OB7   VSS    VSS sg13_hv_nmos w=1u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Load

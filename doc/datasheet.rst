@@ -316,14 +316,23 @@ of the sign that the part needs.
 
 The model behind the procedure is
 
-    V = G(g) · (V_0(T) + c·u),   G(g) = 1 + (g − 128)/1024,
+    V(T) = G(g) · (V_0(T) + c·u(T)),   G(g) = 1 + (g − 128)/1024,
 
-with c the signed OFFS code and u the offset unit of its sign. The gain
-follows from the difference of the two nominal readings and the offset from
-both, for the rounded gain. A missing, repeated or garbled reading, or no
-reading of the sign that the part needs, stops the procedure with an error.
-A test flow that reads one sign only in step 2 takes its code from
+with c the signed OFFS code and u(T) the offset unit of its sign, read at
+each trim temperature. Both trim points on the target line give two
+equations, whose ratio fixes c and either of which then fixes G. The gain
+code is G rounded, and the OFFS code is the least-squares fit of both points
+at that gain, rounded. A missing, repeated or garbled reading, a unit read at
+one temperature only, a unit that is not positive, or no reading of the sign
+that the part needs, stops the procedure with an error. A test flow that
+reads one sign only in step 2 takes its code from
 ``pectherm.trim.reading_code`` and the readings of step 1.
+
+The trim takes the unit as the line through its two readings, so a code c
+leaves c·G·(u(T) − u_line(T)) elsewhere. The trim bench reads the unit of
+either sign at −40, 25, 110 and 125 °C at every corner and prints that error
+for OFFS ±127 (drift_positive_c, drift_negative_c) and for the chosen code
+(drift_chosen_c).
 
 6 Behavioural model
 ===================

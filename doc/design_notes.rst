@@ -148,8 +148,9 @@ Each failure below is given with its cause and its fix.
        transient fallback returned the core's zero-current state.
      - The loop bench powers the channel up in a transient, writes its node
        voltages as nodesets, and starts the AC analysis by Newton from them.
-       A run whose operating point needed a fallback is refused. Margins at
-       tt are 65.8 to 70.2°.
+       Any operating point is used only where the core, converter and
+       output mirror lie within 1 mV of the transient. Margins at tt are
+       65.8 to 70.2°.
    * - The channel has no DC operating point that ngspice finds from zero,
        and one power-up per temperature made CI take 32 to 58 minutes.
      - Gmin and source stepping fail, and the transient fallback with the
@@ -374,6 +375,132 @@ Each failure below is given with its cause and its fix.
        writes absolute paths.
      - Configuration names are lowercase (pectherm, linearizer, records).
 
+   * - The enable bench ran at GAIN 128 and OFFS 0 only. At slow_cold and
+       −40 °C the output settled in 21.3 to 21.5 µs at OFFS +127 and did
+       not settle inside 27 µs at OFFS −127 (enable bench at the six trim
+       ends, extracted linearizer).
+     - At OFFS 0 every sinking leg is steered away, so the slow bias line
+       of the sinking legs (NS1, recharged from 160 nA) never showed. At
+       OFFS −127 the output mirror's input carries only about 0.4 µA, and
+       that current alone brings ISEL (about 3,500 µm² of gate) down from
+       VDD.
+     - The bench powers up once for each of GAIN 0 and 255 with OFFS −127,
+       0 and +127 and prints each set. The copy into NS1 is 64 units, and a
+       kick pulls ISEL and VCP down until a copy of the input diode
+       carries about 0.12 µA. OFFS +127 then settles in 18.1 to 18.2 µs and
+       OFFS −127 in 23.9 to 24.6 µs (still over the limit).
+   * - The remaining time at slow_cold and −40 °C is FINE_P, which waits
+       about 5 µs for IP_LIN and CASC_N and then slews on 8 U_P into some
+       200 fine fingers until about 16 µs after EN.
+     - The small output at OFFS −127 follows the fine P legs' share of the
+       line current to 1 % of itself.
+     - A kick on FINE_P and FINE_PC that holds while the diode stack
+       carries less than about I_V/16 brought FINE_P within 10 mV 7 µs
+       after EN and OFFS −127 to 14.7 µs (schematic linearizer). The
+       comparator then saw the P side before FINE_V and chose the hot line
+       at −40 °C until 17 µs after EN, so the kick was not kept. The
+       rows below bring FINE_V up first and arm the u_P boost from it.
+   * - With a kick on each fine reference, each released by its own
+       diode's current, SEL went to the hot line 1 µs after EN at −40 °C
+       and stayed there to the end of the 30 µs record (slow_cold,
+       schematic linearizer).
+     - The u_P kick's pull-up came from I_V and fired about 1 µs before
+       the u_V kick, so the comparator saw the P side alone. At −40 °C the
+       comparator then took 13 µs or more to return to the cold line.
+     - The u_V kick pulls FINE_V and FINE_VC up from 4 U_P, which rises
+       with the core. The u_P side is boosted only while its diode carries
+       less than half the current of the u_V diode, compared by copies of
+       both on one sense node that rests at VDD until FINE_V sinks it, so
+       the P side can never lead.
+   * - A kick that pulled FINE_P and FINE_PC towards VSS took FINE_PC to
+       0.2 V (final 0.99 V) and the comparator's sense node to 3 V
+       (slow_cold, −40 °C, schematic).
+     - Its release came through a 2-finger copy of the diode (about
+       20 nA) into a mirror with 256 µm² of gate, about 1 µs late, while
+       the kick moved FINE_P by volts per microsecond.
+     - A switched feed of about 16 U_P takes the kick's place. FINE_P then
+       slews about three times faster than on the 8 U_P reference and
+       cannot be pulled beyond the level that the feed sets.
+   * - The boosted power-up stopped with a time step too small 9.1 µs
+       after EN at OFFS +127 (slow_cold, −40 °C, schematic).
+     - The boost settled at its threshold, where the switch, the sense
+       node and the gate that drives the switch form a loop of high gain.
+     - Half of the u_V sink on the sense node is switched by the boost, so
+       the threshold halves at release. A PMOS latch on the sense node was
+       tried first, but it fired on the EN edge at fast_hot, and with a
+       weaker latch device the transients stalled at the switching point.
+   * - On the extracted linearizer the u_P boost fired only 7 µs after EN
+       and the u_V kick released at 10 µs, so OFFS −127 still took
+       23.6 µs at slow_cold and −40 °C (run ``en2_sc_m40``).
+     - The drawing couples 74 fF from the boost's switch node into its
+       sense node, which rose by about 1 V at EN, and every node of the
+       kick mirrors carried 100 to 250 fF of wiring against sense
+       currents of 20 to 100 nA.
+     - The sense node rests at VDD, so the switch node does not move at
+       EN. The sense copies are short devices with about four times the
+       current, and the mirrors are single compact devices. OFFS −127
+       then settles in 20.5 µs (``en3_sc_m40``), with FINE_P and FINE_V
+       settled 10 µs after EN.
+   * - OFFS −127 still settled in 20.5 µs at slow_cold and −40 °C, with
+       a tail of about 2.2 µs time constant (extracted linearizer).
+     - The line current reached ISEL about 2 µs before the sourcing
+       offset legs, whose gates VP1 and IV_OFFS settle 7 µs after EN.
+       ISEL fell 0.36 V below its final value, and the output mirror's
+       input recovers on the 0.5 µA that is left at OFFS −127.
+     - A boost of about 2 µA into the summing diode runs until a 16-unit
+       copy of VP1 carries two I_P offset units (18.5 µs, ``en4_sc_m40``).
+       The ISEL kick's sense copy grew from 1u/16u to 6u/16u into a
+       single mirror device, so the kick releases about 2 µs earlier
+       (17.2 µs, ``en5_sc_m40``).
+   * - Four times the current in the CASC_P bias (bias_ng and the CASC_P
+       diode at the same densities) brought fast_hot at −40 °C from
+       17.5 µs to 14.9 µs, but slow_cold at −40 °C from 17.2 µs to
+       20.5 µs (runs ``en7_fh_m40``, ``en7_sc_m40``, extracted
+       linearizer).
+     - CASC_P settled four times faster, but the larger bias_ng swing at
+       EN coupled into the u_P boost's sense node and started the boost
+       2 µs later.
+     - Not kept. CASC_P's recovery from its undershoot at enable (to
+       0.55 V against 1.07 V at slow_cold) is the remaining tail at
+       fast_hot and −40 °C.
+   * - The loop bench's inductor and capacitor break gave no figure at
+       slow_cold and 125 °C.
+     - The fallback operating point treated the 1 GH inductor as open and
+       left the OTA output 19 mV from the stage's gate, so the point was
+       refused.
+     - The loop is closed at DC by a 0 V source, which carries the series
+       injection, and a shunt current source at the same node carries the
+       second one (71.6° at 537 kHz there).
+   * - Series injection alone gave 82.2° at tt and 27 °C, against 67.7°
+       from the replica-loaded break.
+     - The stage's gate is not a small load next to the OTA's output
+       impedance at the break.
+     - Both injections combined by Middlebrook's formula, which matches the
+       replica-loaded break to 0.002° there.
+   * - At slow_cold and 125 °C Newton, gmin stepping and source stepping
+       all failed from the settled transient's nodes.
+     - Newton stops on the starting value of the core's ``q2``, even from
+       the DC solution's own nodesets.
+     - Newton at 120 °C first, then at 125 °C from that solution. The point
+       lies 0.078 mV from the transient.
+   * - The output mirror's SOURCE node sat 48 to 1,063 mV above its DC value
+       at the end of every power-up at OFFS 0, and still up to 0.9 V off
+       after three 300 µs tails.
+     - With no leg steered to it, it was held by a PMOS switch to VSS
+       alone, which leaves it in weak inversion. SINK was held the same way
+       by an NMOS to VDD.
+     - Each idle side is tied to its rail by a switch of the other type.
+       SOURCE then sits at 0 V and agrees with the transient to the printed
+       digit.
+   * - A code near OFFS ±127 would have left about 0.5 °C at −40 °C after
+       trim.
+     - The offset unit rose about 190 ppm/K, and the trim took the mean of
+       its readings at 25 and 110 °C.
+     - The trim uses the unit read at each trim temperature, and mix_p is
+       cut from 20 to 17, which makes the unit flat. At tt the sinking
+       unit reads 1.0013, 1.0026, 1.0007 and 1.0022 mV at −40, 25, 110 and
+       125 °C, against 0.9876, 1.0024, 1.0186 and 1.0234 mV with mix_p 20.
+
 3 Crossing runs
 ===============
 
@@ -390,8 +517,10 @@ output settle in 21 µs at slow_cold and −40 °C. They carry 4 into 64 for
 u_V and 8 into 128 for u_P, because the extracted block settled too slowly
 with 4 into 64 on both. The linearizer's gates sum to 17,735 µm², counted
 on its merged extracted netlists without the dummies. The drawn block
-(``make layout``, signoff's linearizer configuration) covers 127,500 µm²,
-about 7.2 times its gate area, against the 20,000 µm² budget. Most of the
+(``make layout``, signoff's linearizer configuration) covered 127,500 µm²,
+about 7.2 times its gate area, against the 20,000 µm² budget. The start-up
+kicks of the fine references (section 5) bring it to 147,338 µm², because
+each new device size is drawn in columns of its own. Most of the
 rest is the pitch of the unit fingers, the Metal2 buses beside every column
 and the Metal3 channels between arrays. The area row stands in
 ``signoff/pending`` with its three layout attempts, which were made with
@@ -425,3 +554,111 @@ three cells), read on the 127,500 µm² drawing.
    * - hyst, SEL
      - 97, 133
      - 11, 11
+
+5 Enable settling
+=================
+
+The core's currents reach the linearizer about 2 µs after EN. The u_V kick
+then pulls FINE_V and FINE_VC up from 4 U_P until the u_V diode carries
+I_P/16, about a quarter of its final current. The u_P boost adds about
+16 U_P to the feed of the u_P reference from the moment FINE_V carries
+current until the u_P diode carries half the current of the u_V diode.
+The comparator, which rests on the cold line, therefore sees the u_V side
+first at every corner, and SEL moves only when the P side wins on its own
+currents. In the output mirror a boost of about 2 µA brings the summing
+diode (VP1, IV_OFFS) up with the line current, and the ISEL kick pulls
+ISEL and VCP down until the input diode carries about 0.16 µA. Every kick
+is held off while EN is low, and none adds current into a signal node
+once it has released.
+
+The kick nodes settle at the levels below 30 µs after EN (probe decks of
+the enable power-up at GAIN 0 and OFFS −127, runs ``x4_pm``, ``x8_pm`` and
+``x11_pm``, extracted linearizer). Each kick device is left with a gate
+drive of 54 mV or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Kick device
+     - Off at
+     - slow_cold, −40 °C (V)
+     - fast_hot, 125 °C (V)
+   * - kick_v
+     - PMOS from VDD
+     - VDD
+     - 2.984
+     - 3.546
+   * - kick_p
+     - NMOS switch to the boost feed
+     - VSS
+     - 0.000
+     - 0.000
+   * - KICK
+     - NMOS to VSS
+     - VSS
+     - 0.019
+     - 0.004
+   * - BOOST
+     - NMOS switch to the boost feed
+     - VSS
+     - 0.000
+     - 0.000
+
+The levers were taken in the order below, and each time is the worst of
+the six code sets at slow_cold and −40 °C on the extracted linearizer
+(enable bench, run folders in ``build/signoff``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 16 24
+
+   * - Design
+     - Worst (µs)
+     - Run
+   * - First round: copy of 64 units into NS1, ISEL kick
+     - 24.63
+     - ``en1_slow_cold``
+   * - Kicks on both fine references, each released by its own diode
+     - 23.59
+     - ``en2_sc_m40``
+   * - u_P boost armed by FINE_V, compact sense copies and mirrors
+     - 20.47
+     - ``en3_sc_m40``
+   * - Summing diode boost in the output mirror
+     - 18.47
+     - ``en4_sc_m40``
+   * - ISEL kick sense copy of 6u/16u into one mirror device
+     - 17.24
+     - ``en5_sc_m40``
+   * - Four times the CASC_P bias current (not kept)
+     - 20.47
+     - ``en7_sc_m40``
+
+The final design gives the times below, the worst of the six code sets at
+each point, with the code set that gave it (runs ``en9_<corner>_t<temp>``,
+with m for a minus sign). Every point meets the 20 µs limit, but the 15 µs
+that leaves room for the wiring of the other blocks is not reached at
+−40 °C, where the output mirror's input recovers from the line current's
+early arrival, and CASC_P from its undershoot, with time constants of
+about 2 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C
+     - 40 °C
+     - 125 °C
+   * - tt
+     - 15.81 (GAIN 255, OFFS −127)
+     - 11.56 (GAIN 0, OFFS −127)
+     - 11.62 (GAIN 0, OFFS −127)
+   * - slow_cold
+     - 17.24 (GAIN 0, OFFS −127)
+     - 12.08 (GAIN 0, OFFS −127)
+     - 12.85 (GAIN 0, OFFS −127)
+   * - fast_hot
+     - 17.47 (GAIN 0, OFFS −127)
+     - 10.73 (GAIN 0, OFFS −127)
+     - 10.54 (GAIN 0, OFFS −127)

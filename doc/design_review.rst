@@ -133,10 +133,13 @@ pending is not covered yet and stands in ``signoff/pending``.
        which ran on a core that had not started.
      - serious
      - Figures are read from settled power-up transients. The loop bench
-       powers up first and runs the AC analysis by Newton from nodesets of
-       that state, refuses a fallback, and prints the core's ΔVBE ratio.
+       powers up first and runs the AC analysis from nodesets of that state.
+       It uses an operating point only where every node of the core,
+       converter and output mirror lies within 1 mV of the transient, and
+       prints that deviation and the core's ΔVBE ratio.
      - Row loop_stability at −40, 27 and 125 °C at every corner;
-       ``tests/test_spice.py`` for the nodesets and the fallback check.
+       ``tests/test_spice.py`` for the nodesets, ``tests/test_loopbench.py``
+       for the comparison with the transient.
    * - R14
      - When SEL falls, the hysteresis node swings from about 1.0 V to
        ``source_p`` and can kick the comparison node enough for SEL to
@@ -251,6 +254,54 @@ pending is not covered yet and stands in ``signoff/pending``.
      - Each line of the model is fitted on, and used on, its own segment
        alone. The fit residual of the lines is 1.4 µV at OUT or less.
      - Row model_agreement at every corner; ``tests/test_blocks.py``.
+   * - R26
+     - The enable bench ran at GAIN 128 and OFFS 0 only, which no trimmed
+       part holds. At slow_cold and −40 °C the same deck settled in 19.3 µs
+       at OFFS 0, 20.8 µs at OFFS +40 and 21.4 µs at OFFS +127, because
+       the sinking legs' gate line NS1 recharged from 160 nA and FINE_P
+       slewed on 8 U_P into some 200 fine fingers.
+     - serious
+     - The enable bench powers up at GAIN 0 and 255 with OFFS −127, 0 and
+       +127 and prints each set. The sinking legs' gate line takes a copy
+       of 64 units, kicks bring FINE_V up first and then boost the u_P
+       reference until its diode carries half the u_V diode's current, and
+       the output mirror's summing diode and ISEL get kicks that release
+       once current flows. The worst set is GAIN 0 with OFFS −127 at
+       −40 °C.
+     - Row enable_settling at −40, 40 and 125 °C at every corner, each run
+       at GAIN 0 and 255 with OFFS −127, 0 and +127;
+       ``tests/test_measure.py`` for the worst code set.
+   * - R27
+     - The loop bench broke the loop with a 1 GH inductor and a 1 GF
+       capacitor and refused a fallback operating point, so slow_cold at
+       125 °C was never measured. There the fallback treated the inductor
+       as open and left the OTA output 19 mV from the stage's gate.
+     - serious
+     - The loop is closed at DC by a 0 V source, and the loop gain comes
+       from a series voltage and a shunt current injection at it
+       (Middlebrook's method), with no replica stage. An operating point is
+       used only where every node of the core, converter and output mirror
+       lies within 1 mV of the settled transient, and the bench prints that
+       deviation and the core's ΔVBE ratio. Where Newton fails at the
+       temperature, it starts from the solution 5 °C nearer 27 °C. The
+       output mirror's idle steering node SOURCE, which had no current at
+       OFFS 0 and drifted for milliseconds, is now tied to VSS by an NMOS
+       switch, so it is compared too.
+     - Row loop_stability at all nine points; ``tests/test_loopbench.py``
+       for the double injection and the node comparison.
+   * - R28
+     - The offset unit rose about 190 ppm/K (1.0024 and 1.0186 mV at 25 and
+       110 °C at tt), and the trim took its mean with the gain from the
+       nominal readings alone, which leaves G·c·(u(T) − ū), about −0.5 °C at
+       −40 °C for OFFS 127. No bench reached large codes.
+     - serious
+     - The trim solves V(T) = G(g)·(V_0(T) + c·u(T)) with the unit read at
+       each trim temperature, so a unit that is linear in temperature
+       leaves no error at any code. The I_P share of the unit (mix_p) is
+       cut from 20 to 17 fine units, which cancels the VBE slope.
+     - ``tests/test_trim.py`` (parts with units of ±400 ppm/K at codes near
+       ±127 and 0, read in both orders, and a flat-unit trim that misses);
+       the trim bench's unit and drift figures at every corner.
 
 2 Checked and sound
 ===================

@@ -14,9 +14,15 @@ import sys
 
 import numpy as np
 
+from pectherm import trim
+
 SPAN_V = 0.825          # full-scale output change, -40 to 125 degC
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
+
+# trim ends of the enable bench, signed codes
+ENABLE_GAINS = (0, 255)
+ENABLE_OFFSETS = (-127, 0, 127)
 
 
 class MeasureError(ValueError):
@@ -205,6 +211,32 @@ def settle_time(time, volts, start, tolerance=0.01):
     return max(time[last + 1] - start, 0.0)
 
 
+def code_name(gain, offs):
+    """Figure suffix of a code set, g0_om127 for GAIN 0 and OFFS -127."""
+    return f"g{gain}_o{'m' if offs < 0 else ''}{abs(offs)}"
+
+
+def enable_settling(folder, vdd, gains=ENABLE_GAINS, offsets=ENABLE_OFFSETS):
+    """Settling of every code set of the enable deck, and the worst of them.
+
+    The deck writes one file a code set, enable_g<GAIN>_o<OFFS pins>.dat.
+    """
+    figures = {}
+    for gain in gains:
+        for offs in offsets:
+            path = os.path.join(folder, f"enable_g{gain}_o{trim.offs_pins(offs)}.dat")
+            data = read_wrdata(path)
+            try:
+                time = column(data, "time")
+                start = crossing_time(time, column(data, "en"), 0.5 * vdd)
+                settle = settle_time(time, column(data, "out"), start)
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            figures[f"settle_us_{code_name(gain, offs)}"] = settle * 1e6
+    figures["settle_us"] = max(figures.values())
+    return figures
+
+
 def crossing_time(time, volts, level, rising=True):
     time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
     above = volts > level if rising else volts < level
@@ -261,23 +293,24 @@ def report(label, compute):
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     if not args:
-        print("usage: python3 -m pectherm.measure transfer|step|enable [FILE [VDD]]", file=sys.stderr)
+        print("usage: python3 -m pectherm.measure transfer|step [FILE [VDD]]\n"
+              "       python3 -m pectherm.measure enable [FOLDER [VDD]]", file=sys.stderr)
         return 2
     bench = args[0]
     try:
         # under signoff the run folder and supply come from its environment
-        path = args[1] if len(args) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], bench + ".dat")
         vdd = float(args[2] if len(args) > 2 else os.environ["SIGNOFF_VDD"])
+        if bench == "enable":
+            folder = args[1] if len(args) > 1 else os.environ["SIGNOFF_DIR"]
+            print_figures(enable_settling(folder, vdd))
+            return 0
+        path = args[1] if len(args) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], bench + ".dat")
         data = read_wrdata(path)
         if bench == "transfer":
             print_figures(transfer(column(data, "temp"), column(data, "out"), column(data, "sel"), vdd))
         elif bench == "step":
             temp, out, sel = column(data, "temp"), column(data, "out"), column(data, "sel")
             print_figures({"step_pct": segment_step(temp, out, sel, vdd)})
-        elif bench == "enable":
-            time, out, enable = column(data, "time"), column(data, "out"), column(data, "en")
-            start = crossing_time(time, enable, 0.5 * vdd)
-            print_figures({"settle_us": settle_time(time, out, start) * 1e6, "final_v": float(out[-1])})
         else:
             raise MeasureError(f"unknown bench {bench}")
     except (OSError, ValueError, KeyError) as error:

@@ -3,11 +3,12 @@
 # ============================================================================
 """Two-point trim: codes for GAIN and OFFS from readings at 25 and 110 degC.
 
-The output follows V = G(g) (V0(T) + c u), with G(g) = 1 + (g - 128) delta
-relative to the nominal gain, c the signed OFFS code and u the offset unit.
-The sinking and sourcing legs have units of their own. The nominal readings
-give the sign of the code, and at each trim temperature the part is then read
-at an OFFS code of that sign, which measures the unit in use on that part.
+The output follows V(T) = G(g) (V0(T) + c u(T)), with G(g) = 1 + (g - 128)
+delta relative to the nominal gain, c the signed OFFS code and u(T) the
+offset unit. The sinking and sourcing legs have units of their own, and each
+is read at both trim temperatures, because the unit need not be flat. The
+nominal readings give the sign of the code, and at each trim temperature the
+part is then read at an OFFS code of that sign.
 """
 
 import argparse
@@ -48,6 +49,7 @@ class Trim:
     offs_margin_lsb: float
     unit_positive: float = None
     unit_negative: float = None
+    units_at: dict = None       # {trim temperature: unit} of the sign in use
 
     @property
     def range_margin_lsb(self):
@@ -106,7 +108,10 @@ def _gain(v_cold, v_hot):
 
 
 def _offset_volts(gain, nominal):
-    """OFFS times unit that the rounded gain needs, balanced over both trim points."""
+    """OFFS times unit that the rounded gain needs, balanced over both trim points.
+
+    Only the sign of the code is taken from it, before the unit is read.
+    """
     factor = gain_factor(gain)
     return 0.5 * sum(target(t) / factor - v for t, v in nominal.items())
 
@@ -126,6 +131,34 @@ def reading_code(nominal):
     return offset_sign(nominal) * OFFS_READ
 
 
+def exact_codes(nominal, units):
+    """Gain factor and OFFS code that put both trim points on the target.
+
+    nominal and units map each trim temperature to V0 and u. From
+    G (V0_i + c u_i) = target_i at both points, the ratio of the two
+    equations gives c, and either one then gives G.
+    """
+    (cold_t, hot_t) = TRIM_TEMPS
+    v_cold, v_hot = nominal[cold_t], nominal[hot_t]
+    u_cold, u_hot = units[cold_t], units[hot_t]
+    t_cold, t_hot = target(cold_t), target(hot_t)
+    denominator = t_hot * u_cold - t_cold * u_hot
+    if not abs(denominator) > 0:
+        raise TrimError("the offset unit cannot move the ratio of the two trim points")
+    code = (t_cold * v_hot - t_hot * v_cold) / denominator
+    rise = (v_hot + code * u_hot) - (v_cold + code * u_cold)
+    if not rise > 0:
+        raise TrimError(f"output does not rise from {cold_t:g} to {hot_t:g} degC")
+    return (t_hot - t_cold) / rise, code
+
+
+def balanced_code(gain, nominal, units):
+    """OFFS code, not rounded, that best fits both trim points at the rounded gain."""
+    factor = gain_factor(gain)
+    return (sum(units[t] * (target(t) / factor - nominal[t]) for t in TRIM_TEMPS)
+            / sum(units[t] ** 2 for t in TRIM_TEMPS))
+
+
 def solve(readings):
     """Codes and range margins from the trim readings, in any order.
 
@@ -135,31 +168,67 @@ def solve(readings):
     """
     table = _check(readings)
     nominal = {temp: table[temp][0] for temp in TRIM_TEMPS}
-    gain_ideal, gain = _gain(*(nominal[t] for t in TRIM_TEMPS))
 
     units = {}
     for sign in (1, -1):
-        slopes = [(volts - table[t][0]) / code for t in TRIM_TEMPS
-                  for code, volts in table[t][1].items() if code * sign > 0]
-        if len(slopes) == len(TRIM_TEMPS):
-            units[sign] = sum(slopes) / len(slopes)
-        elif slopes:
+        found = {t: (volts - table[t][0]) / code for t in TRIM_TEMPS
+                 for code, volts in table[t][1].items() if code * sign > 0}
+        if len(found) == len(TRIM_TEMPS):
+            units[sign] = found
+        elif found:
             raise TrimError(f"OFFS codes of sign {sign:+d} read at one trim temperature only")
-    for sign, unit in units.items():
-        if not unit > 0:
-            raise TrimError(f"offset unit {unit} V of sign {sign:+d} is not positive")
+    for sign, found in units.items():
+        for temp, unit in found.items():
+            if not unit > 0:
+                raise TrimError(f"offset unit {unit} V of sign {sign:+d} at {temp:g} degC is not positive")
 
-    offset = _offset_volts(gain, nominal)
-    sign = 1 if offset >= 0 else -1
+    # The sign read first is normally the one in use. A code that comes out
+    # of the other sign is solved again with that sign's unit where it was
+    # read, and is zero where it rounds to zero.
+    sign = offset_sign(nominal)
     if sign not in units:
         raise TrimError(f"no reading at an OFFS code of sign {sign:+d}, which the part needs")
-    offs_ideal = offset / units[sign]
+    factor, _ = exact_codes(nominal, units[sign])
+    gain_ideal = GAIN_NOMINAL + (factor - 1.0) / GAIN_STEP
+    gain = min(max(round(gain_ideal), 0), GAIN_MAX)
+    offs_ideal = balanced_code(gain, nominal, units[sign])
+    if offs_ideal * sign < 0 and -sign in units:
+        sign = -sign
+        factor, _ = exact_codes(nominal, units[sign])
+        gain_ideal = GAIN_NOMINAL + (factor - 1.0) / GAIN_STEP
+        gain = min(max(round(gain_ideal), 0), GAIN_MAX)
+        offs_ideal = balanced_code(gain, nominal, units[sign])
+    if offs_ideal * sign < 0 and round(offs_ideal) != 0:
+        raise TrimError(f"no reading at an OFFS code of sign {-sign:+d}, which the part needs")
     offs = min(max(round(offs_ideal), -OFFS_MAX), OFFS_MAX)
 
-    return Trim(gain, offs, gain_ideal, offs_ideal, units[sign],
+    mean = {key: sum(found.values()) / len(found) for key, found in units.items()}
+    return Trim(gain, offs, gain_ideal, offs_ideal, mean[sign],
                 min(gain_ideal, GAIN_MAX - gain_ideal),
                 OFFS_MAX - abs(offs_ideal),
-                units.get(1), units.get(-1))
+                mean.get(1), mean.get(-1), dict(units[sign]))
+
+
+def drift_error_c(units, code=OFFS_MAX, gain=GAIN_NOMINAL):
+    """Reported-temperature error that a code leaves from the unit's drift.
+
+    units maps temperatures to the unit read there, both trim temperatures
+    among them. The trim takes the unit as the line through its readings at
+    the trim temperatures, so the error elsewhere is the code times the
+    unit's distance from that line.
+    """
+    snapped = {}
+    for temp, unit in units.items():
+        if not (math.isfinite(temp) and math.isfinite(unit) and unit > 0):
+            raise TrimError(f"garbled or non-positive unit {unit} at {temp} degC")
+        near = [t for t in TRIM_TEMPS if math.isclose(temp, t, abs_tol=0.5)]
+        snapped[near[0] if near else temp] = unit
+    if any(t not in snapped for t in TRIM_TEMPS):
+        raise TrimError("the unit's drift needs readings at both trim temperatures")
+    (cold_t, hot_t) = TRIM_TEMPS
+    slope = (snapped[hot_t] - snapped[cold_t]) / (hot_t - cold_t)
+    worst = max(abs(unit - snapped[cold_t] - slope * (temp - cold_t)) for temp, unit in snapped.items())
+    return abs(code) * gain_factor(gain) * worst / TARGET_SLOPE
 
 
 def readback_error_c(readings):

@@ -10,10 +10,12 @@ transient or reached by Newton.
 
 pectherm.trim turns the readings into codes, a read-back at the chosen codes
 may move OFFS by one, and further runs on the same header and netlist sweep
-the trimmed channel over temperature and supply and read OUT on both sides
-of every binary carry of GAIN and OFFS. Each reading is taken from a settled
-transient or from Newton steps from one, because the channel has no DC
-operating point that ngspice finds from zero.
+the trimmed channel over temperature and read OUT on both sides of every
+binary carry of GAIN and OFFS. At a corner the trimmed channel is also swept
+at the other supplies, and the offset unit of either sign is read at -40 and
+125 degC as well. Each reading is taken from a settled transient or from
+Newton steps from one, because the channel has no DC operating point that
+ngspice finds from zero.
 """
 
 import os
@@ -170,8 +172,8 @@ def readback_run(solution, corner_vdd, ends, before):
             for temp, state in ends.items()]
 
 
-def sweeps_run(solution, corner_vdd, ends, before):
-    """The trimmed channel at every supply, and the untrimmed one, over temperature.
+def sweeps_run(solution, corner_vdd, ends, before, supplies=SUPPLIES):
+    """The trimmed channel at each supply, and the untrimmed one, over temperature.
 
     The trimmed sweep at the corner's supply moves the reading states at 25
     and 110 degC to its codes and to each end, with Newton steps and a DC
@@ -187,13 +189,34 @@ def sweeps_run(solution, corner_vdd, ends, before):
     write_states(os.path.join(folder, f"trimmed_{corner_vdd:g}.dat"), states)
     origin = (trimmed, states[0], hot)
     sweeps = {corner_vdd: np.array([state.out for state in states])}
-    for supply in sorted(set(SUPPLIES) - {corner_vdd}):
+    for supply in sorted(set(supplies) - {corner_vdd}):
         states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs), origin)
         write_states(os.path.join(folder, f"trimmed_{supply:g}.dat"), states)
         sweeps[supply] = np.array([state.out for state in states])
-    nominal, _ = sweep("nominal", temps, Setting(corner_vdd), origin)
+    nominal, nominal_hot = sweep("nominal", temps, Setting(corner_vdd), origin)
     write_states(os.path.join(folder, "untrimmed.dat"), nominal)
-    return temps, sweeps, np.array([state.out for state in nominal])
+    return temps, sweeps, np.array([state.out for state in nominal]), (nominal[0], nominal_hot)
+
+
+def units_run(readings, corner_vdd, nominal_ends):
+    """The offset unit of either sign at the sweep's ends and the trim temperatures.
+
+    The ends are the untrimmed sweep's states at -40 and 125 degC, moved to
+    OFFS +32 and -32.
+    """
+    outputs = {(r.temp_c, r.offs): r.volts for r in readings}
+    nominal = Setting(corner_vdd)
+    for state in nominal_ends:
+        outputs[(state.temp, 0)] = state.out
+        for offs in (trim.OFFS_READ, -trim.OFFS_READ):
+            setting = Setting(corner_vdd, trim.GAIN_NOMINAL, offs)
+            outputs[(state.temp, offs)] = move(f"unit_{state.temp:g}_{offs:+d}", state, nominal, setting,
+                                               for_steps=False).out
+    units = {1: {}, -1: {}}
+    for (temp, offs), volts in outputs.items():
+        if offs:
+            units[1 if offs > 0 else -1][temp] = (volts - outputs[(temp, 0)]) / offs
+    return units
 
 
 def steps_run(solution, corner_vdd):
@@ -260,7 +283,12 @@ def main():
         readback = readback_run(solution, corner_vdd, ends, before)
         chosen = solution.offs
         solution = trim.corrected(solution, readback)
-        temps, sweeps, nominal = sweeps_run(solution, corner_vdd, ends, before)
+        # The supply shift and the unit's drift are rows and figures of the
+        # corners, so mismatch samples skip their runs.
+        corner_run = not os.environ.get("SIGNOFF_SEED")
+        temps, sweeps, nominal, nominal_ends = sweeps_run(solution, corner_vdd, ends, before,
+                                                          SUPPLIES if corner_run else (corner_vdd,))
+        units = units_run(readings, corner_vdd, nominal_ends) if corner_run else {}
         values = steps_run(solution, corner_vdd)
         gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
         offs_pairs = [(values[f"offs_{s * a}"], values[f"offs_{s * b}"])
@@ -275,11 +303,21 @@ def main():
             "offs_correction": solution.offs - chosen,
             "error_before_c": error_c(temps, nominal),
             "error_c": error_c(temps, sweeps[corner_vdd]),
-            "supply_shift_c": supply_shift_c(sweeps),
             "step_c": step_c(gain_pairs + offs_pairs + near),
             "range_margin_lsb": min(gain_margin, offs_margin),
             "code_margin_lsb": solution.range_margin_lsb,
         }
+        if corner_run:
+            figures["supply_shift_c"] = supply_shift_c(sweeps)
+        for sign, name in ((1, "positive"), (-1, "negative")):
+            for temp in sorted(units.get(sign, {})):
+                figures[f"unit_{name}_{temp:g}c_mv".replace("-", "m")] = units[sign][temp] * 1e3
+        for sign, name in ((1, "positive"), (-1, "negative")):
+            if sign in units:
+                figures[f"drift_{name}_c"] = trim.drift_error_c(units[sign], sign * trim.OFFS_MAX, solution.gain)
+        if units:
+            sign = 1 if solution.offs >= 0 else -1
+            figures["drift_chosen_c"] = trim.drift_error_c(units[sign], solution.offs, solution.gain)
     except (MeasureError, trim.TrimError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1

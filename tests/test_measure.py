@@ -125,6 +125,65 @@ def test_settle_time_fails_when_never_settled():
         measure.settle_time(time, out, 0.0)
 
 
+def write_power_up(path, tau, start=2e-6, stop=32e-6, final=0.3):
+    """wrdata file of an exponential power-up from an EN edge at start."""
+    time = np.linspace(0.0, stop, 3001)
+    out = np.where(time > start, final * (1 - np.exp(-(time - start) / tau)), 0.0)
+    en = np.where(time > start, VDD, 0.0)
+    rows = "".join(f" {t:.9e} {o:.9e} {e:.9e}\n" for t, o, e in zip(time, out, en))
+    path.write_text(" time out en\n" + rows)
+
+
+def enable_files(folder, slow, tau_slow=3e-6, tau=1e-6):
+    """Files of the six code sets, the set slow with time constant tau_slow."""
+    for gain in measure.ENABLE_GAINS:
+        for offs in measure.ENABLE_OFFSETS:
+            pins = 255 if offs == -127 else offs
+            write_power_up(folder / f"enable_g{gain}_o{pins}.dat", tau_slow if (gain, offs) == slow else tau)
+
+
+@pytest.mark.parametrize("slow", [(0, -127), (255, 127)])
+def test_enable_settling_takes_the_slowest_code_set(tmp_path, slow):
+    enable_files(tmp_path, slow)
+    figures = measure.enable_settling(tmp_path, VDD)
+    name = "settle_us_" + measure.code_name(*slow)
+    # 1 % of final after an exponential is ln(100) time constants
+    assert figures[name] == pytest.approx(3.0 * np.log(100), abs=0.02)
+    assert figures["settle_us"] == figures[name]
+    others = [value for key, value in figures.items() if key not in (name, "settle_us")]
+    assert len(others) == 5
+    assert max(others) == pytest.approx(np.log(100), abs=0.02)
+
+
+def test_enable_code_names():
+    assert measure.code_name(0, -127) == "g0_om127"
+    assert measure.code_name(255, 127) == "g255_o127"
+    assert measure.code_name(255, 0) == "g255_o0"
+
+
+def test_enable_settling_fails_on_missing_code_set(tmp_path):
+    enable_files(tmp_path, (0, 0))
+    (tmp_path / "enable_g255_o255.dat").unlink()
+    with pytest.raises(OSError):
+        measure.enable_settling(tmp_path, VDD)
+    assert measure.main(["enable", str(tmp_path), "3.3"]) == 1
+
+
+def test_enable_settling_fails_on_garbled_file(tmp_path):
+    enable_files(tmp_path, (0, 0))
+    path = tmp_path / "enable_g0_o127.dat"
+    path.write_text(path.read_text().replace("e-06", "e-O6", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.enable_settling(tmp_path, VDD)
+    assert measure.main(["enable", str(tmp_path), "3.3"]) == 1
+
+
+def test_enable_settling_fails_when_a_code_set_never_settles(tmp_path):
+    enable_files(tmp_path, (255, -127), tau_slow=20e-6)
+    with pytest.raises(measure.MeasureError, match="enable_g255_o255"):
+        measure.enable_settling(tmp_path, VDD)
+
+
 def test_crossing_time_interpolates():
     time = np.array([0.0, 1.0, 2.0])
     assert measure.crossing_time(time, np.array([0.0, 0.0, 3.3]), 1.65) == pytest.approx(1.5)

@@ -96,6 +96,111 @@ def test_one_sided_unit_reading_fails():
 
 
 # ----------------------------------------------------------------------------
+# Unit with a temperature coefficient
+# ----------------------------------------------------------------------------
+
+SWEEP_C = [-40.0 + 5.0 * step for step in range(34)]
+
+
+def drifting_part(gain_code, offs_code, tempco, unit=UNIT, other_tempco=-300e-6, curvature=0.0):
+    """A part that the codes gain_code and offs_code (not rounded) trim exactly.
+
+    Its unit of the sign in use is unit (1 + tempco t + curvature t^2), with t
+    from 25 degC; the other sign's unit is 7 % larger with other_tempco.
+    """
+    def unit_at(temp_c, sign):
+        t = temp_c - 25.0
+        if sign * offs_code >= 0:
+            return unit * (1.0 + tempco * t + curvature * t * t)
+        return 1.07 * unit * (1.0 + other_tempco * t)
+
+    def volts(temp_c, offs=0, gain=trim.GAIN_NOMINAL):
+        base = trim.target(temp_c) / trim.gain_factor(gain_code) - offs_code * unit_at(temp_c, 1 if offs_code >= 0 else -1)
+        return trim.gain_factor(gain) * (base + offs * unit_at(temp_c, 1 if offs >= 0 else -1))
+    return volts, unit_at
+
+
+@pytest.mark.parametrize("order", [(25.0, 110.0), (110.0, 25.0)])
+@pytest.mark.parametrize("tempco", [400e-6, -400e-6])
+@pytest.mark.parametrize("offs_code", [126.6, -126.7, 0.3, -0.4, 41.8])
+def test_drifting_unit_recovers_codes(order, tempco, offs_code):
+    volts, unit_at = drifting_part(165, offs_code, tempco)
+    solution = trim.solve(readings(volts, order))
+    assert (solution.gain, solution.offs) == (165, round(offs_code))
+    for temp in SWEEP_C:
+        step = trim.gain_factor(solution.gain) * unit_at(temp, 1 if solution.offs >= 0 else -1)
+        assert abs(volts(temp, solution.offs, solution.gain) - trim.target(temp)) < step
+
+
+@pytest.mark.parametrize("order", [(25.0, 110.0), (110.0, 25.0)])
+@pytest.mark.parametrize("offs_code", [126.4, -126.6])
+def test_drifting_unit_off_grid_gain(order, offs_code):
+    volts, unit_at = drifting_part(91.35, offs_code, 380e-6)
+    solution = trim.solve(readings(volts, order))
+    assert solution.gain == 91
+    assert abs(solution.offs - offs_code) < 1.0
+    for temp in SWEEP_C:
+        step = trim.gain_factor(solution.gain) * unit_at(temp, 1 if solution.offs >= 0 else -1)
+        assert abs(volts(temp, solution.offs, solution.gain) - trim.target(temp)) < step
+
+
+def test_drifting_unit_is_read_at_each_temperature():
+    volts, unit_at = drifting_part(140, -100.2, 500e-6)
+    solution = trim.solve(readings(volts, other=(32, -32)))
+    assert solution.units_at[25.0] == pytest.approx(unit_at(25.0, -1), rel=1e-9)
+    assert solution.units_at[110.0] == pytest.approx(unit_at(110.0, -1), rel=1e-9)
+    assert solution.unit_positive == pytest.approx(0.5 * (unit_at(25.0, 1) + unit_at(110.0, 1)), rel=1e-9)
+
+
+def test_flat_unit_trim_misses_a_large_code():
+    # Gain from the nominal readings and the unit's mean, as a trim that
+    # takes the unit as flat would have it, leaves over a code at -40 degC.
+    volts, unit_at = drifting_part(165, -126.7, 400e-6)
+    nominal = {t: volts(t) for t in trim.TRIM_TEMPS}
+    gain = round(trim.GAIN_NOMINAL + ((trim.target(110.0) - trim.target(25.0)) / (nominal[110.0] - nominal[25.0]) - 1)
+                 / trim.GAIN_STEP)
+    mean = sum(unit_at(t, -1) for t in trim.TRIM_TEMPS) / 2
+    offs = round(sum(trim.target(t) / trim.gain_factor(gain) - v for t, v in nominal.items()) / 2 / mean)
+    step = trim.gain_factor(gain) * unit_at(-40.0, -1)
+    assert abs(volts(-40.0, offs, gain) - trim.target(-40.0)) > step
+    solution = trim.solve(readings(volts))
+    assert abs(volts(-40.0, solution.offs, solution.gain) - trim.target(-40.0)) < step
+
+
+def test_non_positive_unit_fails():
+    volts, _ = drifting_part(128, 30.0, 0.0)
+    values = readings(volts)
+    values = [trim.Reading(r.temp_c, r.offs, volts(r.temp_c) - (r.volts - volts(r.temp_c)))
+              if r.temp_c == 110.0 and r.offs else r for r in values]
+    with pytest.raises(trim.TrimError):
+        trim.solve(values)
+
+
+def test_drift_error_of_a_known_curvature():
+    # 1e-6 per K^2 on a 1 mV unit is 9.75 uV at -40 degC (t (t - 85) with
+    # t = -65) against the line through 25 and 110 degC, 0.248 degC at 127.
+    _, unit_at = drifting_part(128, 50.0, 200e-6, unit=1e-3, curvature=1e-6)
+    units = {temp: unit_at(temp, 1) for temp in (-40.0, 25.0, 110.0, 125.0)}
+    assert trim.drift_error_c(units) == pytest.approx(127 * 65 * 150 * 1e-9 / trim.TARGET_SLOPE, rel=1e-9)
+    assert trim.drift_error_c(dict(reversed(list(units.items())))) == trim.drift_error_c(units)
+    assert trim.drift_error_c(units, code=-42) == pytest.approx(trim.drift_error_c(units) * 42 / 127)
+
+
+def test_drift_error_of_a_linear_unit_is_zero():
+    _, unit_at = drifting_part(128, 50.0, 600e-6)
+    assert trim.drift_error_c({t: unit_at(t, 1) for t in (-40.0, 25.0, 110.0, 125.0)}) == pytest.approx(0, abs=1e-9)
+
+
+def test_drift_error_needs_both_trim_points():
+    with pytest.raises(trim.TrimError):
+        trim.drift_error_c({-40.0: 1e-3, 25.0: 1e-3, 125.0: 1e-3})
+    with pytest.raises(trim.TrimError):
+        trim.drift_error_c({25.0: 1e-3, 110.0: -1e-3})
+    with pytest.raises(trim.TrimError):
+        trim.drift_error_c({25.0: 1e-3, 110.0: float("nan")})
+
+
+# ----------------------------------------------------------------------------
 # Read-back
 # ----------------------------------------------------------------------------
 
