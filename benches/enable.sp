@@ -23,11 +23,14 @@ set wr_vecnames
 
 * trim ends
 * Every code set is its own power-up from EN, and the files are named by the
-* pin values (OFFS 255 is -127). The 30 us after EN leave the last tenth of
+* pin values (OFFS 255 is -127). OFFS -127 leaves the output mirror's input
+* the least current, and with it GAIN 0 or 255 was the slowest of the six
+* sets of both GAIN ends and OFFS -127, 0 and +127 at all nine points, so
+* OFFS 0 and +127 are left out. The 30 us after EN leave the last tenth of
 * the record settled up to 27 us, and the 20 ns step limit keeps the cold
 * power-ups from stalling.
 foreach gain 0 255
-  foreach offs 255 0 127
+  foreach offs 255
     alterparam gain_code = $gain
     alterparam offs_code = $offs
     reset

@@ -261,15 +261,85 @@ that corner, and the last column is the worst of the mismatch run at tt.
 The trim bench chose GAIN 127 and OFFS +1 at tt, GAIN 130 and OFFS +4 at
 slow_cold, and GAIN 126 and OFFS −1 at fast_hot. One OFFS step is 1.01 mV
 at OUT at tt, and one GAIN step is 1/1024 of the gain (range −12.5 % to
-+12.4 %, by device count). The converter loop at slow_cold and 125 °C is not
-measured, because Newton does not converge there from the settled state and
-the bench refuses the fallback operating point.
++12.4 %, by device count). The converter loop is closed at DC by a 0 V
+source and measured by a series voltage and a shunt current injection at
+it. Its operating point agrees with the settled power-up transient on every
+node of the core, the converter and the output mirror to within 1 mV (the
+largest deviation is printed beside the margin).
 
-The plots below come from the same run. The first shows the untrimmed
-output at the three corners and its deviation from each corner's best-fit
-line, the second the error after the 25 and 110 °C trim at each corner and
-on the ten mismatch samples, and the third the segment step of the 30
-samples.
+The output settles slowest after EN at OFFS −127, where the output
+mirror's input carries the least current (about 0.5 µA at −40 °C), so the
+enable row is judged at GAIN 0 and 255 with OFFS −127. A run of all six sets
+of both GAIN ends with OFFS −127, 0 and +127 (CI run of 95421d9, the same
+cells) gave the times below, each the slower of the two GAIN ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - OFFS −127 (µs)
+     - OFFS 0 (µs)
+     - OFFS +127 (µs)
+   * - tt
+     - −40 °C
+     - 15.9
+     - 12.6
+     - 12.0
+   * - tt
+     - 40 °C
+     - 11.5
+     - 10.7
+     - 10.5
+   * - tt
+     - 125 °C
+     - 11.6
+     - 11.2
+     - 10.8
+   * - slow_cold
+     - −40 °C
+     - 17.6
+     - 12.5
+     - 13.2
+   * - slow_cold
+     - 40 °C
+     - 12.1
+     - 11.6
+     - 11.5
+   * - slow_cold
+     - 125 °C
+     - 12.8
+     - 12.4
+     - 12.0
+   * - fast_hot
+     - −40 °C
+     - 18.1
+     - 12.1
+     - 10.9
+   * - fast_hot
+     - 40 °C
+     - 10.7
+     - 10.0
+     - 9.6
+   * - fast_hot
+     - 125 °C
+     - 10.5
+     - 10.2
+     - 9.8
+
+Start-up kicks bring the fine references of the line mirror, the output
+mirror's summing diode and ISEL up with the core's currents. The kick on the
+u_V reference comes first, and the u_P reference is boosted only while its
+diode carries less than half the current of the u_V diode, so the
+comparator never sees the P side alone. Every kick is held off while EN is
+low and releases once its diode carries current, and none adds current into
+a signal node after that.
+
+The plots below come from the run of the characteristics table. The first
+shows the untrimmed output at the three corners and its deviation from each
+corner's best-fit line, the second the error after the 25 and 110 °C trim
+at each corner and on the ten mismatch samples, and the third the segment
+step of the 30 samples.
 
 .. image:: plots/transfer.png
    :width: 80%
@@ -332,7 +402,60 @@ The trim takes the unit as the line through its two readings, so a code c
 leaves c·G·(u(T) − u_line(T)) elsewhere. The trim bench reads the unit of
 either sign at −40, 25, 110 and 125 °C at every corner and prints that error
 for OFFS ±127 (drift_positive_c, drift_negative_c) and for the chosen code
-(drift_chosen_c).
+(drift_chosen_c). The I_P share of the unit is set so that the unit is
+flat, and it varies by at most 0.54 % over −40 to 125 °C at any corner, as
+the table below shows (mV at OUT, GAIN 128, read at OFFS ±32, from the run
+of section 4).
+
+* - Corner
+     - Legs
+     - −40 °C
+     - 25 °C
+     - 110 °C
+     - 125 °C
+     - Error at ±127 (°C)
+   * - tt
+     - sinking (+)
+     - 1.0014
+     - 1.0026
+     - 1.0007
+     - 1.0022
+     - 0.0665
+   * - tt
+     - sourcing (−)
+     - 1.0013
+     - 1.0031
+     - 1.0041
+     - 1.0022
+     - 0.0513
+   * - slow_cold
+     - sinking (+)
+     - 1.0054
+     - 1.0079
+     - 1.0076
+     - 1.0093
+     - 0.0695
+   * - slow_cold
+     - sourcing (−)
+     - 1.0054
+     - 1.0083
+     - 1.0108
+     - 1.0093
+     - 0.0505
+   * - fast_hot
+     - sinking (+)
+     - 0.9988
+     - 0.9994
+     - 0.9965
+     - 0.9981
+     - 0.0698
+   * - fast_hot
+     - sourcing (−)
+     - 0.9985
+     - 0.9997
+     - 0.9998
+     - 0.9975
+     - 0.0573
 
 6 Behavioural model
 ===================
@@ -641,8 +764,8 @@ planted faults in the channel's configuration must fail their rows (Q2 with
 56 instances fails function_slope, and the comparator threshold leg fails
 model_breakpoint), and one in the linearizer's layout must fail LVS. The
 rows that are not met or could not be measured stand in ``signoff/pending``
-with their reasons: the converter loop at slow_cold and 125 °C, the drawn
-area of the linearizer, and its wire resistance, which is not extracted.
+with their reasons: the drawn area of the linearizer, and its wire
+resistance, which is not extracted.
 
 pectherm has no clocked logic. The segment select is the comparator's
 Schmitt trigger and inverters, as transistors, and the trim codes and EN are

@@ -20,9 +20,9 @@ SPAN_V = 0.825          # full-scale output change, -40 to 125 degC
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 
-# trim ends of the enable bench, signed codes
+# trim ends of the enable bench, signed codes (benches/enable.sp)
 ENABLE_GAINS = (0, 255)
-ENABLE_OFFSETS = (-127, 0, 127)
+ENABLE_OFFSETS = (-127,)
 
 
 class MeasureError(ValueError):

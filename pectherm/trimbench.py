@@ -10,10 +10,10 @@ transient or reached by Newton.
 
 pectherm.trim turns the readings into codes, a read-back at the chosen codes
 may move OFFS by one, and further runs on the same header and netlist sweep
-the trimmed channel over temperature and read OUT on both sides of every
-binary carry of GAIN and OFFS. At a corner the trimmed channel is also swept
-at the other supplies, and the offset unit of either sign is read at -40 and
-125 degC as well. Each reading is taken from a settled transient or from
+the trimmed channel over temperature and read OUT at the end codes. At a
+corner the trimmed channel is also swept at the other supplies and
+untrimmed, OUT is read on both sides of every binary carry of GAIN and OFFS,
+and the offset unit of either sign is read at -40 and 125 degC. Each reading is taken from a settled transient or from
 Newton steps from one, because the channel has no DC operating point that
 ngspice finds from zero.
 """
@@ -172,13 +172,14 @@ def readback_run(solution, corner_vdd, ends, before):
             for temp, state in ends.items()]
 
 
-def sweeps_run(solution, corner_vdd, ends, before, supplies=SUPPLIES):
-    """The trimmed channel at each supply, and the untrimmed one, over temperature.
+def sweeps_run(solution, corner_vdd, ends, before, corner_run=True):
+    """The trimmed channel over temperature and, at a corner, the other sweeps.
 
     The trimmed sweep at the corner's supply moves the reading states at 25
     and 110 degC to its codes and to each end, with Newton steps and a DC
-    sweep between them (pectherm.channel). The other sweeps move its end
-    states to their own supply or codes.
+    sweep between them (pectherm.channel). At a corner the sweeps at the
+    other supplies and the untrimmed one move its end states to their own
+    supply or codes; a mismatch sample returns no untrimmed sweep.
     """
     temps = np.arange(*SWEEP)
     temps = np.append(temps, SWEEP[1]) if temps[-1] < SWEEP[1] else temps
@@ -189,7 +190,9 @@ def sweeps_run(solution, corner_vdd, ends, before, supplies=SUPPLIES):
     write_states(os.path.join(folder, f"trimmed_{corner_vdd:g}.dat"), states)
     origin = (trimmed, states[0], hot)
     sweeps = {corner_vdd: np.array([state.out for state in states])}
-    for supply in sorted(set(supplies) - {corner_vdd}):
+    if not corner_run:
+        return temps, sweeps, None, None
+    for supply in sorted(set(SUPPLIES) - {corner_vdd}):
         states, _ = sweep(f"sweep_{supply:g}", temps, Setting(supply, solution.gain, solution.offs), origin)
         write_states(os.path.join(folder, f"trimmed_{supply:g}.dat"), states)
         sweeps[supply] = np.array([state.out for state in states])
@@ -219,9 +222,18 @@ def units_run(readings, corner_vdd, nominal_ends):
     return units
 
 
-def steps_run(solution, corner_vdd):
-    """OUT at the step temperature for every code setting, in one transient."""
-    settings = step_readings(solution)
+# end codes of the range margin
+END_READINGS = [("gain_0", 0, 0), ("gain_128", trim.GAIN_NOMINAL, 0), (f"gain_{trim.GAIN_MAX}", trim.GAIN_MAX, 0),
+                (f"offs_{trim.OFFS_MAX}", trim.GAIN_NOMINAL, trim.OFFS_MAX),
+                (f"offs_{-trim.OFFS_MAX}", trim.GAIN_NOMINAL, -trim.OFFS_MAX)]
+
+
+def steps_run(solution, corner_vdd, corner_run=True):
+    """OUT at the step temperature for every code setting, in one transient.
+
+    A mismatch sample reads the end codes of the range margin only.
+    """
+    settings = step_readings(solution) if corner_run else END_READINGS
     start, dwell = 40e-6, 12e-6
     stop = start + dwell * len(settings)
     # No decision is made at a fixed temperature, so the code steps settle
@@ -283,17 +295,14 @@ def main():
         readback = readback_run(solution, corner_vdd, ends, before)
         chosen = solution.offs
         solution = trim.corrected(solution, readback)
-        # The supply shift and the unit's drift are rows and figures of the
-        # corners, so mismatch samples skip their runs.
+        # The mismatch rows read the error after trim and the range margin
+        # alone, so a sample skips the runs of the corners' other figures:
+        # the other supplies, the untrimmed sweep, the code steps and the
+        # unit's drift.
         corner_run = not os.environ.get("SIGNOFF_SEED")
-        temps, sweeps, nominal, nominal_ends = sweeps_run(solution, corner_vdd, ends, before,
-                                                          SUPPLIES if corner_run else (corner_vdd,))
+        temps, sweeps, nominal, nominal_ends = sweeps_run(solution, corner_vdd, ends, before, corner_run)
         units = units_run(readings, corner_vdd, nominal_ends) if corner_run else {}
-        values = steps_run(solution, corner_vdd)
-        gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
-        offs_pairs = [(values[f"offs_{s * a}"], values[f"offs_{s * b}"])
-                      for a, b in carry_codes(trim.OFFS_MAX) for s in (1, -1)]
-        near = [(values["chosen"], values[key]) for key in values if key.endswith("_at")]
+        values = steps_run(solution, corner_vdd, corner_run)
         gain_margin, offs_margin = measured_margins(
             solution,
             (values["gain_0"], values["gain_128"], values[f"gain_{trim.GAIN_MAX}"]),
@@ -301,13 +310,17 @@ def main():
         figures = {
             "readback_error_c": trim.readback_error_c(readback),
             "offs_correction": solution.offs - chosen,
-            "error_before_c": error_c(temps, nominal),
             "error_c": error_c(temps, sweeps[corner_vdd]),
-            "step_c": step_c(gain_pairs + offs_pairs + near),
             "range_margin_lsb": min(gain_margin, offs_margin),
             "code_margin_lsb": solution.range_margin_lsb,
         }
         if corner_run:
+            gain_pairs = [(values[f"gain_{a}"], values[f"gain_{b}"]) for a, b in carry_codes(trim.GAIN_MAX)]
+            offs_pairs = [(values[f"offs_{s * a}"], values[f"offs_{s * b}"])
+                          for a, b in carry_codes(trim.OFFS_MAX) for s in (1, -1)]
+            near = [(values["chosen"], values[key]) for key in values if key.endswith("_at")]
+            figures["error_before_c"] = error_c(temps, nominal)
+            figures["step_c"] = step_c(gain_pairs + offs_pairs + near)
             figures["supply_shift_c"] = supply_shift_c(sweeps)
         for sign, name in ((1, "positive"), (-1, "negative")):
             for temp in sorted(units.get(sign, {})):

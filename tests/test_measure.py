@@ -2,12 +2,13 @@
 # test_measure.py   Bench measurements against known signals
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pectherm import measure
+from pectherm import measure, trim
 
 VDD = 3.3
 
@@ -134,18 +135,29 @@ def write_power_up(path, tau, start=2e-6, stop=32e-6, final=0.3):
     path.write_text(" time out en\n" + rows)
 
 
+GAINS, OFFSETS = (0, 255), (-127, 0, 127)
+
+
 def enable_files(folder, slow, tau_slow=3e-6, tau=1e-6):
-    """Files of the six code sets, the set slow with time constant tau_slow."""
-    for gain in measure.ENABLE_GAINS:
-        for offs in measure.ENABLE_OFFSETS:
+    """Files of six code sets, the set slow with time constant tau_slow."""
+    for gain in GAINS:
+        for offs in OFFSETS:
             pins = 255 if offs == -127 else offs
             write_power_up(folder / f"enable_g{gain}_o{pins}.dat", tau_slow if (gain, offs) == slow else tau)
+
+
+def test_enable_sets_are_those_of_the_deck():
+    deck = (Path(__file__).parents[1] / "benches" / "enable.sp").read_text()
+    gains = re.search(r"^foreach gain (.+)$", deck, re.M).group(1).split()
+    offsets = re.search(r"^\s*foreach offs (.+)$", deck, re.M).group(1).split()
+    assert [int(g) for g in gains] == list(measure.ENABLE_GAINS)
+    assert [int(o) for o in offsets] == [trim.offs_pins(o) for o in measure.ENABLE_OFFSETS]
 
 
 @pytest.mark.parametrize("slow", [(0, -127), (255, 127)])
 def test_enable_settling_takes_the_slowest_code_set(tmp_path, slow):
     enable_files(tmp_path, slow)
-    figures = measure.enable_settling(tmp_path, VDD)
+    figures = measure.enable_settling(tmp_path, VDD, GAINS, OFFSETS)
     name = "settle_us_" + measure.code_name(*slow)
     # 1 % of final after an exponential is ln(100) time constants
     assert figures[name] == pytest.approx(3.0 * np.log(100), abs=0.02)
@@ -165,23 +177,23 @@ def test_enable_settling_fails_on_missing_code_set(tmp_path):
     enable_files(tmp_path, (0, 0))
     (tmp_path / "enable_g255_o255.dat").unlink()
     with pytest.raises(OSError):
-        measure.enable_settling(tmp_path, VDD)
+        measure.enable_settling(tmp_path, VDD, GAINS, OFFSETS)
     assert measure.main(["enable", str(tmp_path), "3.3"]) == 1
 
 
 def test_enable_settling_fails_on_garbled_file(tmp_path):
     enable_files(tmp_path, (0, 0))
-    path = tmp_path / "enable_g0_o127.dat"
+    path = tmp_path / "enable_g0_o255.dat"
     path.write_text(path.read_text().replace("e-06", "e-O6", 1))
     with pytest.raises(measure.MeasureError):
-        measure.enable_settling(tmp_path, VDD)
+        measure.enable_settling(tmp_path, VDD, GAINS, OFFSETS)
     assert measure.main(["enable", str(tmp_path), "3.3"]) == 1
 
 
 def test_enable_settling_fails_when_a_code_set_never_settles(tmp_path):
     enable_files(tmp_path, (255, -127), tau_slow=20e-6)
     with pytest.raises(measure.MeasureError, match="enable_g255_o255"):
-        measure.enable_settling(tmp_path, VDD)
+        measure.enable_settling(tmp_path, VDD, GAINS, OFFSETS)
 
 
 def test_crossing_time_interpolates():
