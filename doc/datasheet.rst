@@ -125,7 +125,7 @@ seeds.
 ============================
 
 The characteristics below are from simulations with the corner models of the
-PDK, from the whole ``.ci/run`` on a fresh clone of commit 2f9adcc. The
+PDK, from the whole ``.ci/run`` on a fresh clone of commit a097d3a. The
 linearizer is its extracted layout (capacitance only, parallel fingers
 merged) and the other blocks are schematics, so every transistor figure is
 extracted linearizer in an otherwise schematic channel. The model rows
@@ -145,21 +145,21 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - Mismatch, tt
    * - Supply current, 3.3 V, 27 °C
      - ≤ 150 µA
-     - 86.1 µA
+     - 89.3 µA
      - —
      - —
      - —
    * - Output within 1 % after EN rises, worst of −40, 40, 125 °C
      - ≤ 20 µs
-     - 17.3 µs
-     - 19.3 µs
-     - 14.3 µs
+     - 15.9 µs
+     - 17.6 µs
+     - 18.1 µs
      - —
    * - Output settled after EN at the segment change and above
      - ≤ 20 µs
-     - 11.5 µs
-     - 13.2 µs
-     - 8.5 µs
+     - 10.6 µs
+     - 11.3 µs
+     - 9.8 µs
      - —
    * - SEL changes after EN there
      - ≤ 1
@@ -175,7 +175,7 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - —
    * - Smallest local slope, untrimmed
      - ≥ 4.0 mV/°C
-     - 4.921 mV/°C
+     - 4.920 mV/°C
      - 4.906 mV/°C
      - 4.928 mV/°C
      - —
@@ -187,7 +187,7 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - —
    * - Nonlinearity against the best-fit line
      - ≤ 0.5 % of span
-     - 0.157 %
+     - 0.156 %
      - —
      - —
      - —
@@ -196,19 +196,19 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - —
      - —
      - —
-     - −0.428 to +0.460 % (3σ band, 30 samples)
+     - −0.454 to +0.420 % (3σ band, 30 samples)
    * - Error before trim (printed, not bound)
      - —
-     - 0.298 °C
-     - 1.127 °C
-     - 0.954 °C
+     - 0.2980 °C
+     - 1.1272 °C
+     - 0.9540 °C
      - —
    * - Error after trim, −40 to 125 °C
      - ±2.0 °C
-     - 0.350 °C
-     - 0.382 °C
-     - 0.352 °C
-     - 0.592 °C (10 samples)
+     - 0.353 °C
+     - 0.373 °C
+     - 0.358 °C
+     - 0.805 °C (10 samples)
    * - Shift after trim, 3.0 to 3.6 V
      - ≤ 0.5 °C
      - 0.062 °C
@@ -218,19 +218,19 @@ that corner, and the last column is the worst of the mismatch run at tt.
    * - Largest step of one trim code
      - ≤ 0.3 °C
      - 0.206 °C
+     - 0.204 °C
      - 0.208 °C
-     - 0.210 °C
      - —
    * - Trim range left at the chosen codes
      - ≥ 0 LSB
-     - 127.1 LSB
-     - 125.3 LSB
-     - 125.8 LSB
-     - 84.7 LSB (10 samples)
+     - 126.4 LSB
+     - 123.7 LSB
+     - 125.2 LSB
+     - 83.0 LSB (10 samples)
    * - Converter loop phase margin, −40, 27, 125 °C
      - ≥ 45°
      - 65.9° to 70.3°
-     - 67.5° to 69.1°, not measured at 125 °C
+     - 67.6° to 71.6°
      - 64.2° to 69.0°
      - —
    * - ΔVBE / ((kT/q)·ln 8) after power-up and enable
@@ -247,9 +247,9 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - —
    * - Model against transistors
      - ≤ 0.3 % of span
+     - 0.041 %
      - 0.042 %
-     - 0.042 %
-     - 0.038 %
+     - 0.037 %
      - —
    * - Breakpoint of the model
      - 40 to 50 °C
@@ -259,13 +259,90 @@ that corner, and the last column is the worst of the mismatch run at tt.
      - —
 
 The trim bench chose GAIN 127 and OFFS +1 at tt, GAIN 130 and OFFS +4 at
-slow_cold, and GAIN 126 and OFFS −1 at fast_hot. One OFFS step is 1.01 mV
+slow_cold, and GAIN 126 and OFFS −1 at fast_hot. One OFFS step is 1.00 mV
 at OUT at tt, and one GAIN step is 1/1024 of the gain (range −12.5 % to
 +12.4 %, by device count). The converter loop is closed at DC by a 0 V
 source and measured by a series voltage and a shunt current injection at
 it. Its operating point agrees with the settled power-up transient on every
 node of the core, the converter and the output mirror to within 1 mV (the
-largest deviation is printed beside the margin).
+largest deviation is printed beside the margin). The margins at every point
+are given below.
+
+* - Corner
+     - Temperature
+     - Margin
+     - Unity gain
+     - Loop gain at DC
+     - Largest node deviation
+     - ΔVBE ratio
+   * - tt
+     - −40 °C
+     - 65.9°
+     - 1034 kHz
+     - 61.68 dB
+     - 0.0000 mV
+     - 1.0122
+   * - tt
+     - 27 °C
+     - 67.7°
+     - 851.8 kHz
+     - 58.34 dB
+     - 0.0000 mV
+     - 1.0236
+   * - tt
+     - 125 °C
+     - 70.3°
+     - 599.5 kHz
+     - 52.83 dB
+     - 0.0000 mV
+     - 1.0409
+   * - slow_cold
+     - −40 °C
+     - 67.6°
+     - 919.7 kHz
+     - 62.24 dB
+     - 0.0010 mV
+     - 1.0123
+   * - slow_cold
+     - 27 °C
+     - 69.1°
+     - 760.1 kHz
+     - 58.97 dB
+     - 0.0000 mV
+     - 1.0238
+   * - slow_cold
+     - 125 °C
+     - 71.6°
+     - 537.4 kHz
+     - 53.7 dB
+     - 0.0780 mV
+     - 1.0410
+   * - fast_hot
+     - −40 °C
+     - 64.2°
+     - 1167 kHz
+     - 61.04 dB
+     - 0.0010 mV
+     - 1.0121
+   * - fast_hot
+     - 27 °C
+     - 66.1°
+     - 959 kHz
+     - 57.63 dB
+     - 0.0000 mV
+     - 1.0236
+   * - fast_hot
+     - 125 °C
+     - 69.0°
+     - 673.1 kHz
+     - 51.82 dB
+     - 0.0000 mV
+     - 1.0408
+
+The mismatch samples of this run are other parts than those of earlier
+runs, because the start-up kicks added devices and the fixed seeds now fall
+on them in another order. Their worst error after trim is 0.805 °C, against
+0.592 °C for the samples of commit 2f9adcc.
 
 The output settles slowest after EN at OFFS −127, where the output
 mirror's input carries the least current (about 0.5 µA at −40 °C), so the
@@ -602,7 +679,9 @@ samples drawn at random (the blocks hold different devices, so their
 mismatch is independent). It trims each part on the Python model and reads
 its error on a 1 °C grid in both directions. The results follow.
 
-The first table gives ``make fine`` on commit 2f9adcc, model only.
+The first table gives ``make fine`` on commit 2f9adcc, model only. Both
+records were made before the offset unit's mix and the trim procedure
+changed (commit 95421d9) and were not run again after it.
 
 .. list-table::
    :header-rows: 1
@@ -662,15 +741,15 @@ one kit device per unit finger. The NMOS reference and both lines' β legs
 form one common-centroid array with a dummy at each end of every column, the
 PMOS reference and a legs another, and the comparator and multiplexer sit
 beside them. The drawn block passes DRC (KLayout deck) and LVS in signoff's
-linearizer configuration, and covers 127,500 µm² (extracted layout), against
+linearizer configuration, and covers 147,338 µm² (extracted layout), against
 a 20,000 µm² budget that it does not meet. The other blocks are not drawn.
 
 .. image:: layout.png
    :width: 100%
 
 The block is extracted for capacitance only, and ``make extract`` merges the
-fingers that share all four nets into one device each, 99 devices in place
-of 1,229. Every channel bench simulates these netlists for the three drawn
+fingers that share all four nets into one device each, 119 devices in place of
+1,253. Every channel bench simulates these netlists for the three drawn
 cells. The extraction adds 698 and 866 fF to the cold and hot line nodes,
 2.0 pF to FINE_P and 1.5 pF to IP_LIN, and 100 to 180 fF to the comparator's
 decision nodes. Wire resistance is not extracted.

@@ -500,6 +500,17 @@ Each failure below is given with its cause and its fix.
        cut from 20 to 17, which makes the unit flat. At tt the sinking
        unit reads 1.0013, 1.0026, 1.0007 and 1.0022 mV at −40, 25, 110 and
        125 °C, against 0.9876, 1.0024, 1.0186 and 1.0234 mV with mix_p 20.
+   * - The whole ``.ci/run`` of 95421d9 took 2,133 s, over the 30-minute
+       budget, and the run of a097d3a 1,865 s.
+     - The six enable power-ups per point added about 900 s of runs, and
+       with the start-up kicks the power-up transients of the start-up,
+       step and decision benches ran about 30 % longer (run folders of the
+       two CI runs against those of f2d923b).
+     - The enable bench runs the two OFFS −127 sets, the slowest at every
+       point of the six-set run, a trim bench sample reads only the error
+       after trim and the end codes (173 s against about 390 s), and the
+       decision bench, which signoff starts last, runs its four power-ups
+       side by side.
 
 3 Crossing runs
 ===============
@@ -635,13 +646,12 @@ the six code sets at slow_cold and −40 °C on the extracted linearizer
      - 20.47
      - ``en7_sc_m40``
 
-The final design gives the times below, the worst of the six code sets at
-each point, with the code set that gave it (runs ``en9_<corner>_t<temp>``,
-with m for a minus sign). Every point meets the 20 µs limit, but the 15 µs
-that leaves room for the wiring of the other blocks is not reached at
-−40 °C, where the output mirror's input recovers from the line current's
-early arrival, and CASC_P from its undershoot, with time constants of
-about 2 µs.
+The final design gives the times below, the worst code set at each point
+(CI run of a097d3a, extracted linearizer, the OFFS −127 sets that the
+bench runs). Every point meets the 20 µs limit, but the 15 µs that leaves
+room for the wiring of the other blocks is not reached at −40 °C, where the
+output mirror's input recovers from the line current's early arrival, and
+CASC_P from its undershoot, with time constants of about 2 µs.
 
 .. list-table::
    :header-rows: 1
@@ -651,14 +661,14 @@ about 2 µs.
      - 40 °C
      - 125 °C
    * - tt
-     - 15.81 (GAIN 255, OFFS −127)
-     - 11.56 (GAIN 0, OFFS −127)
-     - 11.62 (GAIN 0, OFFS −127)
+     - 15.95 (GAIN 255, OFFS −127)
+     - 11.53 (GAIN 0, OFFS −127)
+     - 11.61 (GAIN 0, OFFS −127)
    * - slow_cold
-     - 17.24 (GAIN 0, OFFS −127)
-     - 12.08 (GAIN 0, OFFS −127)
-     - 12.85 (GAIN 0, OFFS −127)
+     - 17.65 (GAIN 0, OFFS −127)
+     - 12.14 (GAIN 0, OFFS −127)
+     - 12.84 (GAIN 0, OFFS −127)
    * - fast_hot
-     - 17.47 (GAIN 0, OFFS −127)
+     - 18.12 (GAIN 0, OFFS −127)
      - 10.73 (GAIN 0, OFFS −127)
      - 10.54 (GAIN 0, OFFS −127)

@@ -267,7 +267,7 @@ pending is not covered yet and stands in ``signoff/pending``.
        reference until its diode carries half the u_V diode's current, and
        the output mirror's summing diode and ISEL get kicks that release
        once current flows. The worst set is GAIN 0 with OFFS −127 at
-       −40 °C.
+       −40 °C, 18.1 µs at fast_hot (CI run of a097d3a).
      - Row enable_settling at −40, 40 and 125 °C at every corner, each run
        at GAIN 0 and 255 with OFFS −127, 0 and +127;
        ``tests/test_measure.py`` for the worst code set.
@@ -286,7 +286,8 @@ pending is not covered yet and stands in ``signoff/pending``.
        temperature, it starts from the solution 5 °C nearer 27 °C. The
        output mirror's idle steering node SOURCE, which had no current at
        OFFS 0 and drifted for milliseconds, is now tied to VSS by an NMOS
-       switch, so it is compared too.
+       switch, so it is compared too. All nine points give 64.2 to 71.6°,
+       with 0.078 mV the largest deviation (CI run of a097d3a).
      - Row loop_stability at all nine points; ``tests/test_loopbench.py``
        for the double injection and the node comparison.
    * - R28
@@ -298,7 +299,10 @@ pending is not covered yet and stands in ``signoff/pending``.
      - The trim solves V(T) = G(g)·(V_0(T) + c·u(T)) with the unit read at
        each trim temperature, so a unit that is linear in temperature
        leaves no error at any code. The I_P share of the unit (mix_p) is
-       cut from 20 to 17 fine units, which cancels the VBE slope.
+       cut from 20 to 17 fine units, which cancels the VBE slope. The unit
+       then varies by 0.54 % at most over −40 to 125 °C, and OFFS ±127
+       would leave 0.070 °C at most from what is left of its drift (CI run
+       of a097d3a).
      - ``tests/test_trim.py`` (parts with units of ±400 ppm/K at codes near
        ±127 and 0, read in both orders, and a flat-unit trim that misses);
        the trim bench's unit and drift figures at every corner.

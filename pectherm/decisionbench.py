@@ -11,6 +11,7 @@ enable time and SEL may change at most once.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,8 +21,8 @@ from pectherm.measure import MeasureError
 from pectherm.sweepbench import segment_change
 
 ABOVE = (0.0, 2.0, 5.0, 10.0)
-EN_RISE = 10e-6
-STOP = 80e-6
+EN_RISE = 2e-6
+STOP = 72e-6
 
 
 def enable_run(name, temp, setting):
@@ -43,9 +44,13 @@ def figures():
     low, high, _ = segment_change(setting)
     switch = 0.5 * (low.temp + high.temp)
     results = {"switch_c": switch}
+    # The four power-ups are independent, each one single-threaded ngspice
+    # run, and they run side by side. signoff starts this bench last, so
+    # one after another they set the end of the whole run.
+    with ThreadPoolExecutor(max_workers=len(ABOVE)) as pool:
+        runs = list(pool.map(lambda offset: enable_run(f"enable_{offset:g}", switch + offset, setting), ABOVE))
     settles, changes = [], []
-    for offset in ABOVE:
-        data = enable_run(f"enable_{offset:g}", switch + offset, setting)
+    for offset, data in zip(ABOVE, runs):
         time = measure.column(data, "time")
         start = measure.crossing_time(time, measure.column(data, "en"), 0.5 * setting.supply)
         settle = measure.settle_time(time, measure.column(data, "out"), start) * 1e6

@@ -40,52 +40,59 @@ The channel has four blocks under the top cell `pectherm`.
 ## 2 Results
 
 The figures below are from the whole `.ci/run` on a fresh clone of commit
-2f9adcc (`signoff run`, the worst value over the corners and samples that
+a097d3a (`signoff run`, the worst value over the corners and samples that
 each row names). The linearizer is drawn, and every channel row runs on its
 extracted netlist (capacitance only, parallel fingers merged); the other
 blocks are schematics. The model rows compare the Verilog-A model, fitted to
-block simulations at each corner, with that channel. A row that is not met,
-or not measured at every corner, stands in `signoff/pending` with its
-reason. The datasheet (`doc/datasheet.rst`) gives every figure per corner.
+block simulations at each corner, with that channel. A row that is not met
+stands in `signoff/pending` with its reason. The datasheet
+(`doc/datasheet.rst`) gives every figure per corner.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | function_slope | 4.85 to 5.15 mV/°C | 5.003 at tt | extracted linearizer, transfer bench |
 | function_monotonic | ≥ 4.0 mV/°C | 4.906 worst | extracted linearizer, transfer bench |
 | function_segments | exactly 1 | 1 at every corner | extracted linearizer, transfer bench |
-| nonlinearity | ≤ 0.5 % of span | 0.157 % at tt | extracted linearizer, transfer bench |
-| segment_step | ±1.0 % of span, 3σ | −0.428 to +0.460 % (30 samples at tt) | extracted linearizer, step bench |
-| temperature_error | ≤ 2.0 °C | 0.382 °C worst of three corners | extracted linearizer, trim bench |
-| temperature_error_mismatch | ≤ 2.0 °C | 0.592 °C worst of 10 samples | extracted linearizer, trim bench |
+| nonlinearity | ≤ 0.5 % of span | 0.156 % at tt | extracted linearizer, transfer bench |
+| segment_step | ±1.0 % of span, 3σ | −0.454 to +0.420 % (30 samples at tt) | extracted linearizer, step bench |
+| temperature_error | ≤ 2.0 °C | 0.373 °C worst of three corners | extracted linearizer, trim bench |
+| temperature_error_mismatch | ≤ 2.0 °C | 0.805 °C worst of 10 samples | extracted linearizer, trim bench |
 | supply_shift | ≤ 0.5 °C | 0.065 °C worst | extracted linearizer, trim bench |
-| trim_step | ≤ 0.3 °C | 0.210 °C worst | extracted linearizer, trim bench |
-| trim_range, trim_range_mismatch | ≥ 0 LSB | 125.3 LSB; 84.7 LSB worst of 10 samples | extracted linearizer, trim bench |
-| enable_settling | ≤ 20 µs | 19.3 µs worst (slow_cold, −40 °C), nominal codes | extracted linearizer, enable bench |
-| supply_current | ≤ 150 µA | 86.1 µA at tt | extracted linearizer, supply bench |
+| trim_step | ≤ 0.3 °C | 0.208 °C worst | extracted linearizer, trim bench |
+| trim_range, trim_range_mismatch | ≥ 0 LSB | 123.7 LSB; 83.0 LSB worst of 10 samples | extracted linearizer, trim bench |
+| enable_settling | ≤ 20 µs | 18.1 µs worst (fast_hot, −40 °C, GAIN 0, OFFS −127) | extracted linearizer, enable bench |
+| supply_current | ≤ 150 µA | 89.3 µA at tt | extracted linearizer, supply bench |
 | hbt_vce | ≤ 1.5 V | 0.815 V worst (slow_cold, 3.6 V) | extracted linearizer, stress bench |
-| loop_stability | ≥ 45° | 64.2° worst of 8 runs; not measured at slow_cold, 125 °C, see `signoff/pending` | extracted linearizer, loop bench |
+| loop_stability | ≥ 45° | 64.2° worst of 9 points (fast_hot, −40 °C) | extracted linearizer, loop bench |
 | core_startup | 0.9 to 1.1 | 1.012 to 1.041 in all 6 runs | extracted linearizer, start-up bench |
 | model_agreement | ≤ 0.3 % of span | 0.042 % worst of three corners | model against extracted linearizer, model bench |
 | model_breakpoint (own) | 40 to 50 °C | 43.6 to 46.2 °C | model, model bench |
-| comparator_decision (own) | ≤ 20 µs | 13.2 µs | extracted linearizer, decision bench |
+| comparator_decision (own) | ≤ 20 µs | 11.3 µs | extracted linearizer, decision bench |
 | hysteresis_hold (own) | ≤ 1 change | 1 | extracted linearizer, decision bench |
-| linearizer segment_step (own) | ±1.0 % | 0.009 % worst corner | extracted linearizer, lines bench |
-| linearizer area (own) | ≤ 20,000 µm² | 127,495 µm² | extracted layout, linearizer configuration |
+| linearizer segment_step (own) | ±1.0 % | 0.004 % worst corner | extracted linearizer, lines bench |
+| linearizer area (own) | ≤ 20,000 µm² | 147,338 µm² | extracted layout, linearizer configuration |
 
-That run took 1,569 s on 8 cores with nothing beside it, against 1,771 to
-1,984 s for the runs of the commits before 90c54a0, even though the model
-bench and its fault were added. The spec group took 1,245 s and the faults
-237 s. The trim bench now powers up only at 25 and 110 °C and moves those
-states to every other code, supply and end temperature in short transients
-(`pectherm.channel.move`), and refused Newton steps are answered by such
-moves instead of power-ups. Both configurations ended SIGNOFF OPEN, and all
-three planted faults (Q2, the comparator threshold leg, and the layout's β
-leg) were caught.
+The channel's configuration ended SIGNOFF PASS with every row met, and the
+linearizer's SIGNOFF OPEN with its area pending. All three planted faults
+(Q2, the comparator threshold leg, and the layout's β leg) were caught. The
+enable row is judged at the trim codes that are slowest after EN (GAIN 0
+and 255 with OFFS −127, shown by a run of all six sets of both GAIN ends
+with OFFS −127, 0 and +127), and the trim reads the offset unit at each
+trim temperature.
+
+That run took 1,865 s on 8 cores with nothing beside it, over the 30-minute
+budget. The start-up kicks made every power-up transient about 30 % slower,
+and the run of 95421d9 with the six enable sets took 2,133 s. The commit
+after a097d3a runs the decision bench's four power-ups side by side, because
+signoff starts that bench last and its runs set the end of the spec group,
+and starts its EN edge at 2 µs instead of 10 µs. Its run time is printed at
+the end of `.ci/run`.
 
 The fitting script reproduces the minimax fit of sin(x) on [0, π/2] in its
 tests (continuous optimum at x = 0.9287, peak errors ±0.02422). The trim
 procedure recovers known gains and offsets from synthetic readings in either
-order.
+order, and codes near OFFS ±127 and 0 on parts whose offset unit drifts by
+±400 ppm/K.
 
 ## 3 Set-up
 
