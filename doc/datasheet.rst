@@ -82,7 +82,10 @@ The pins of the top cell ``pectherm`` are listed in the following table.
      - sensor voltage across the internal 50 kΩ load, for a load of up to
        5 pF
 
-All digital pins are static 3.3 V CMOS inputs.
+EN and the code pins (GAIN[7:0], OFFS[7:0]) are static CMOS inputs driven
+high to the macro's own VDD. A high level below VDD leaves the power-down
+switches partly on and moves OUT, and EN at 3.0 V and at 3.3 V with VDD at
+3.6 V was seen failing the specification's supply-shift row.
 
 3 Operating conditions
 ======================

@@ -306,6 +306,12 @@ pending is not covered yet and stands in ``signoff/pending``.
      - ``tests/test_trim.py`` (parts with units of ±400 ppm/K at codes near
        ±127 and 0, read in both orders, and a flat-unit trim that misses);
        the trim bench's unit and drift figures at every corner.
+   * - R29
+     - EN high below VDD (3.0 or 3.3 V at VDD 3.6 V) leaves power-down
+       switches partly on and fails supply_shift.
+     - serious
+     - Datasheet section 2 requires pins driven high to VDD.
+     - No bench. The benches drive the pins at VDD.
 
 2 Checked and sound
 ===================
